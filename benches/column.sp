@@ -1,0 +1,201 @@
+* column: sense margin of one column, split at SAE against its own offset
+* ------------------------------------------------------------------------------
+* column.sp: one column written, read and searched for offset
+* ------------------------------------------------------------------------------
+
+.include ../spice/sram_halfcell.sp
+.include ../spice/sram_bitcell.sp
+.include ../spice/sram_precharge.sp
+.include ../spice/sram_write_driver.sp
+.include ../spice/sram_sense_amp.sp
+.include ../spice/sram_dout.sp
+.include ../spice/sram_replica.sp
+.options klu
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+vvdd  vdd  0 {vdd}
+vvddp vddp 0 {vdd}
+vvdda vdda 0 {vdda}
+
+* ------------------------------------------------------------------------------
+* Bench drivers
+* ------------------------------------------------------------------------------
+* Phases in ns: read of the initial 0 at 0.5, write 1 at 3.4, read 1 at 6.3,
+* write 0 at 9.2. The row drivers of sram_decoder are about as strong as a
+* buf_1, so buf_1 drives RWL, RWLR and WWL.
+
+vpch  pch_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 2.2n {vdd} 2.3n 0 3.2n 0 3.3n {vdd}
++ 5.1n {vdd} 5.2n 0 6.1n 0 6.2n {vdd} 8.0n {vdd} 8.1n 0 9.0n 0 9.1n {vdd}
++ 10.9n {vdd} 11.0n 0)
+vwr   wr_s  0 pwl(0 0 3.4n 0 3.5n {vdd} 4.9n {vdd} 5.0n 0 9.2n 0 9.3n {vdd} 10.7n {vdd} 10.8n 0)
+vdat  d_s   0 pwl(0 {vdd} 8.0n {vdd} 8.1n 0)
+vrd   rd_s  0 pwl(0 0 0.5n 0 0.6n {vdd} 2.0n {vdd} 2.1n 0 6.3n 0 6.4n {vdd} 7.8n {vdd} 7.9n 0)
+vrow  rd_s  row_s 0
+vtie  tie   0 {vdd}
+vgnd  gnd_s 0 0
+
+xbpch pchb  pch_s vdd 0 sg13g2_buf_4
+xbwrp wrp   wr_s  vdd 0 sg13g2_buf_1
+xbwwl wwl   wr_s  vdd 0 sg13g2_buf_1
+xbdat d     d_s   vdd 0 sg13g2_buf_1
+xbrwl rwl   row_s vdd 0 sg13g2_buf_1
+xbrwr rwlr  rd_s  vdd 0 sg13g2_buf_1
+xbiso iso   gnd_s vdd 0 sg13g2_buf_1
+xbwx  wwlx  gnd_s vdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Forced split for the offset search
+* ------------------------------------------------------------------------------
+* The resistors stay open in the read run. Each rail feeds a kit buffer whose
+* output is the forced bitline level.
+
+vhi   hi    0 {vdda}
+vlo   lo    0 {vdda}
+xbhi  bfhi  tie   hi  0 sg13g2_buf_1
+xblo  bflo  tie   lo  0 sg13g2_buf_1
+rfbl  bfhi  bl    1e12
+rfblb bflo  blb   1e12
+
+* ------------------------------------------------------------------------------
+* Loads of the rest of the macro
+* ------------------------------------------------------------------------------
+* Gate loads of the other 15 columns on PCHB, WRP and SAE and of the other 15
+* cells of the row on RWL and WWL, with the wires that sram_array and
+* sram_power carry.
+
+xlrwl 0    rwl  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=30   $ 30 read access gates
+xwrwl rwl  0    cparasitic c=6f
+xlwwl 0    wwl  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=30   $ 30 write access gates
+xwwwl wwl  0    cparasitic c=6f
+xlpch vdda pchb vdda vdda sg13_lv_pmos w=16.5u l=0.13u ng=15   $ 15 precharge and equaliser sets
+xwpch pchb 0    cparasitic c=15f
+xlwrp 0    wrp  0    0    sg13_lv_nmos w=30u   l=0.13u ng=30   $ 15 write driver phase pairs
+xlsen 0    sae  0    0    sg13_lv_nmos w=15u   l=0.13u ng=15   $ 15 sense amplifier tails
+xlsep vddp sae  vddp vddp sg13_lv_pmos w=30u   l=0.13u ng=30   $ 15 sets of four reset devices
+
+* ------------------------------------------------------------------------------
+* Column
+* ------------------------------------------------------------------------------
+* The other cells hold 0, so their read stacks leak onto BL, the side that must
+* stay high when a 1 is read.
+
+xpre   bl blb pchb vdda sram_precharge
+xwrite bl blb d wrp vddp 0 sram_write_driver
+xsense bl blb sae setb rstb vddp 0 sram_sense_amp
+xdout  setb rstb iso dout vddp vdd 0 sram_dout
+xload  out dout vdd 0 sg13g2_buf_1
+xwout  dout 0 cparasitic c=10f
+xwbl   bl   0 cparasitic c=5f
+xwblb  blb  0 cparasitic c=5f
+xcell0  bl blb wwl rwl vdda 0 sram_bitcell
+xcell1   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell2   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell3   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell4   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell5   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell6   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell7   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell8   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell9   bl blb wwlx 0 vdda 0 sram_bitcell
+xcell10  bl blb wwlx 0 vdda 0 sram_bitcell
+xcell11  bl blb wwlx 0 vdda 0 sram_bitcell
+xcell12  bl blb wwlx 0 vdda 0 sram_bitcell
+xcell13  bl blb wwlx 0 vdda 0 sram_bitcell
+xcell14  bl blb wwlx 0 vdda 0 sram_bitcell
+xcell15  bl blb wwlx 0 vdda 0 sram_bitcell
+xrep   rwlr pchb sae vdda vddp 0 sram_replica
+
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdda} v(xdout.q)=0 v(xdout.qb)={vdd}
+.ic v(xcell1.q)=0 v(xcell1.qb)={vdda}
+.ic v(xcell2.q)=0 v(xcell2.qb)={vdda}
+.ic v(xcell3.q)=0 v(xcell3.qb)={vdda}
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdda}
+.ic v(xcell5.q)=0 v(xcell5.qb)={vdda}
+.ic v(xcell6.q)=0 v(xcell6.qb)={vdda}
+.ic v(xcell7.q)=0 v(xcell7.qb)={vdda}
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdda}
+.ic v(xcell9.q)=0 v(xcell9.qb)={vdda}
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdda}
+.ic v(xcell11.q)=0 v(xcell11.qb)={vdda}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdda}
+.ic v(xcell13.q)=0 v(xcell13.qb)={vdda}
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdda}
+.ic v(xcell15.q)=0 v(xcell15.qb)={vdda}
+
+* ------------------------------------------------------------------------------
+* Read run, then the offset search
+* ------------------------------------------------------------------------------
+* Read 0 must leave BL - BLB below the offset at SAE and read 1 above it. The
+* search repeats the first read with RWL held low, the split forced through
+* 2 kOhm and its high side at VDDA, as a read leaves it. SAE still comes from
+* the replica.
+
+.control
+let low  = -0.128
+let high = 0.128
+let step = 0
+let try  = 0
+let supply = 0
+let array  = 0
+let half   = 0
+
+save v(vdd) v(vdda) v(bl) v(blb) v(sae) v(rwlr) v(dout) v(setb) v(rstb) v(xcell0.q)
+tran 20p 11.5n
+let supply = v(vdd)[0]
+let array = v(vdda)[0]
+let half = supply/2
+let bitsplit = v(bl) - v(blb)
+meas tran t_sae0  trig v(rwlr) val=$&half rise=1 targ v(sae) val=$&half rise=1
+meas tran t_sae1  trig v(rwlr) val=$&half rise=2 targ v(sae) val=$&half rise=2
+meas tran split0  find bitsplit when v(sae)=$&half rise=1
+meas tran split1  find bitsplit when v(sae)=$&half rise=2
+meas tran dout_0  find v(dout) at=1.9n
+meas tran dout_1  find v(dout) at=7.7n
+meas tran q_1     find v(xcell0.q) at=6.0n
+meas tran q_0     find v(xcell0.q) at=11.4n
+let high_ok = (dout_1 gt 0.9*supply) & (q_1 gt 0.9*array)
+let low_ok  = (dout_0 lt 0.1*supply) & (q_0 lt 0.1*array)
+let ok = high_ok & low_ok
+let sae_ns = 1e9*max(t_sae0, t_sae1)
+let read0_mv = 1000*split0
+let read1_mv = 1000*split1
+set column_ok = $&ok
+set t_sae_ns = $&sae_ns
+set read0_mv = $&read0_mv
+set read1_mv = $&read1_mv
+
+alter rfbl = 2k
+alter rfblb = 2k
+alter vrow dc = $&supply
+save v(setb) v(rstb)
+while step < 8
+  let try = (low + high)/2
+  let level_high = array + min(try, 0)
+  let level_low = array - max(try, 0)
+  alter vhi dc = $&level_high
+  alter vlo dc = $&level_low
+  tran 20p 1.6n
+  meas tran vset   find v(setb) at=1.5n
+  meas tran vreset find v(rstb) at=1.5n
+  if vset lt vreset
+    let high = try
+  else
+    let low = try
+  end
+  let step = step + 1
+end
+let offset = 1000*(low + high)/2
+let split = min($read1_mv, -$read0_mv)
+let margin = min($read1_mv - offset, offset - $read0_mv)
+
+echo "t_sae_ns = $t_sae_ns"
+echo "split_mv = $&split"
+echo "offset_mv = $&offset"
+echo "margin_mv = $&margin"
+echo "column_ok = $column_ok"
+.endc
+
+.end

@@ -1,0 +1,55 @@
+* ------------------------------------------------------------------------------
+* sram_replica.sp: replica bitline timing the sense enable
+* ------------------------------------------------------------------------------
+
+.subckt sram_replica RWLR PCHB SAE VDDA VDDP VSS
+
+* replica bitline load
+* The cells hold random data with both wordlines low, so they only load rbl.
+* Their far bitline sits on VDDA.
+xcell0   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell1   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell2   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell3   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell4   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell5   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell6   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell7   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell8   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell9   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell10  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell11  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell12  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell13  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell14  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xcell15  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+xwire  rbl  VSS  cparasitic c=5f
+xdwd   rbl  VSS  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u   $ stands in for the write driver drain
+xdsa   VDDP rbl  dtail VSS sg13_lv_nmos w=6.00u l=0.13u   $ sense amplifier input, source left floating as its tail
+
+* precharge
+xpre   rbl  PCHB VDDA VDDA sg13_lv_pmos w=0.40u l=0.13u   $ as the column precharge
+
+* discharge stacks
+* Two stacks of read-stack size, storage gate on VDDA. The detector trips with
+* a typical cell's bitline split near a quarter of VDDA.
+xra1   rbl  RWLR rs1  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ read access device
+xrd1   rs1  VDDA VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ read data device
+xra2   rbl  RWLR rs2  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
+xrd2   rs2  VDDA VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
+
+* row wordline load
+* RWLR carries the load of a row, so its driver edge matches a row's RWL.
+xrow   VSS  RWLR VSS  VSS  sg13_lv_nmos w=9.00u l=0.13u ng=30   $ the other 30 read gates of a row
+xrwire RWLR VSS  cparasitic c=5f
+
+* detector and enable driver
+xpdt   det  rbl  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u   $ trips near VDDP/2
+xndt   det  rbl  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
+xpb    sab  det  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE edge is not timed
+xnb    sab  det  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u   $ fan-out 5 into the driver
+xpd    SAE  sab  VDDP VDDP sg13_lv_pmos w=10.0u l=0.13u   $ 16 sense amplifiers and the wire
+xnd    SAE  sab  VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u   $ resets SAE during precharge
+xswire SAE  VSS  cparasitic c=5f
+
+.ends sram_replica

@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# test_bench_measures.py: read checks and worst-case picks of the macro decks
+# ------------------------------------------------------------------------------
+
+import itertools
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import generate  # noqa: E402
+
+
+def run_ngspice(tmp_path, lines):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(["* measure test", *lines, ".end"]) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    return done.stdout + done.stderr
+
+
+def value(text, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)", text)
+    assert found, f"{name} not printed"
+    return float(found[-1])
+
+
+def word_sources(word):
+    """DOUT sources holding a word at 1.2 V, changing to it at 5 ns."""
+    lines = ["vvdd vdd 0 1.2"]
+    for bit in range(generate.BITS):
+        level = 1.2 if (word >> bit) & 1 else 0.0
+        lines.append(f"vd{bit} dout{bit} 0 pwl(0 0 5n 0 5.1n {level})")
+        lines.append(f"r{bit} dout{bit} 0 1k")
+    return lines
+
+
+def read_bench(expected):
+    bench = generate.Bench("probe", "probe", period=10.0, first_edge=0.0)
+    bench.preset = {2: expected}
+    bench.accesses = [generate.Access(True, False, 2)]
+    bench.control = ['echo "errors = $&errors"']
+    return bench
+
+
+def checks_after(bench, stop):
+    """The bench's own control block, with a transient of the test's length in place of its own."""
+    found, checks = generate.strobes(bench)
+    lines = generate.control(bench, found, checks)
+    return lines[:2] + [f"tran 0.1n {stop}n"] + lines[4:]
+
+
+# ------------------------------------------------------------------------------
+# Read checks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stored, read, errors", [(0xA5C3, 0xA5C3, 0), (0xA5C3, 0xA5C2, 1), (0x0000, 0xFFFF, 16),
+                                                  (0xFFFF, 0x7FFE, 2)])
+def test_wrong_bits_are_counted(tmp_path, stored, read, errors):
+    text = run_ngspice(tmp_path, word_sources(read) + checks_after(read_bench(stored), 12))
+    assert value(text, "errors") == errors
+
+
+def test_sample_not_taken_is_an_error(tmp_path):
+    # The run stops before the strobe, so every sample fails and none may count as right.
+    text = run_ngspice(tmp_path, word_sources(0x1234) + checks_after(read_bench(0x1234), 6))
+    assert value(text, "errors") == 16
+
+
+def test_read_of_a_word_that_holds_nothing_is_refused():
+    with pytest.raises(ValueError):
+        generate.strobes(generate.Bench("empty", "empty", accesses=[generate.Access(True, False, 20)]))
+
+
+# ------------------------------------------------------------------------------
+# Worst of several measures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("times", list(itertools.permutations([2.0, 7.5, 4.0])))
+def test_worst_is_the_latest_in_any_order(tmp_path, times):
+    lines = []
+    for index, time in enumerate(times):
+        lines.append(f"v{index} n{index} 0 pwl(0 0 {time}n 0 {time + 0.1}n 1)")
+        lines.append(f"r{index} n{index} 0 1k")
+    control = [".control", "tran 0.05n 10n"]
+    names = []
+    for index in range(len(times)):
+        control.append(f"meas tran t{index} when v(n{index})=0.5 rise=1")
+        names.append(f"t{index}")
+    control += generate.worst_of(names, "worst") + ["let worst_ns = 1e9*worst", 'echo "worst_ns = $&worst_ns"', ".endc"]
+    text = run_ngspice(tmp_path, lines + control)
+    assert value(text, "worst_ns") == pytest.approx(max(times) + 0.05, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Generated files
+# ------------------------------------------------------------------------------
+
+def test_committed_decks_match_their_generator():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "generate.py"), "--check"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_committed_netlists_match_their_generator():
+    done = subprocess.run([sys.executable, str(ROOT / "spice" / "generate.py"), "--check"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_a_hand_edit_of_a_generated_deck_is_found(tmp_path):
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    (copy / "generate.py").write_text((ROOT / "benches" / "generate.py").read_text())
+    subprocess.run([sys.executable, str(copy / "generate.py")], check=True)
+    deck = copy / "read.sp"
+    deck.write_text(deck.read_text().replace("sg13g2_buf_1", "sg13g2_buf_2", 1))
+    done = subprocess.run([sys.executable, str(copy / "generate.py"), "--check"], capture_output=True, text=True)
+    assert done.returncode == 1 and "read.sp" in done.stderr
