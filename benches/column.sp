@@ -152,8 +152,8 @@ meas tran t_sae0  trig v(rwlr) val=$&half rise=1 targ v(sae) val=$&half rise=1
 meas tran t_sae1  trig v(rwlr) val=$&half rise=2 targ v(sae) val=$&half rise=2
 meas tran split0  find bitsplit when v(sae)=$&half rise=1
 meas tran split1  find bitsplit when v(sae)=$&half rise=2
-meas tran dout_0  find v(dout) at=1.9n
-meas tran dout_1  find v(dout) at=7.7n
+meas tran dout_0  find v(dout) at=3.3n
+meas tran dout_1  find v(dout) at=9.1n
 meas tran q_1     find v(xcell0.q) at=6.0n
 meas tran q_0     find v(xcell0.q) at=11.4n
 let high_ok = (dout_1 gt 0.9*supply) & (q_1 gt 0.9*array)
@@ -177,9 +177,9 @@ while step < 8
   let level_low = array - max(try, 0)
   alter vhi dc = $&level_high
   alter vlo dc = $&level_low
-  tran 20p 1.6n
-  meas tran vset   find v(setb) at=1.5n
-  meas tran vreset find v(rstb) at=1.5n
+  tran 20p 2.1n
+  meas tran vset   find v(setb) at=2.0n
+  meas tran vreset find v(rstb) at=2.0n
   if vset lt vreset
     let high = try
   else

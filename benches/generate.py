@@ -54,8 +54,10 @@ class Bench:
     strobe: bool = True                  # sample and count every read
     powered: bool = True                 # periphery up at the operating point
     # Gear at the default tolerance runs through the collapsed periphery, provided the
-    # run does not start from an operating point taken in power-down.
+    # run does not start from an operating point taken in power-down. A looser truncation
+    # (trtol=20) cut the iterations by a quarter but stopped a retention run at ff, -40 C.
     options: str = ".options method=gear reltol=1e-3 klu"
+    release: float = None                # ns, PD falling before the timed read
 
     def edge(self, index):
         return self.first_edge + index * self.period
@@ -208,7 +210,7 @@ def control(bench, strobe_lines, checks):
         # Count the bits that read right, so a sample that was not taken counts as an error.
         lines += ["let right = 0"]
         for name, high in checks:
-            test = f"{name} > threshold" if high else f"{name} < threshold"
+            test = f"{name} gt threshold" if high else f"{name} lt threshold"
             lines.append(f"if {test}")
             lines.append("  let right = right + 1")
             lines.append("end")
@@ -247,7 +249,7 @@ def worst_of(names, result):
     """Control lines that leave the largest of the named measures in result."""
     lines = [f"let {result} = {names[0]}"]
     for name in names[1:]:
-        lines += [f"if {name} > {result}", f"  let {result} = {name}", "end"]
+        lines += [f"if {name} gt {result}", f"  let {result} = {name}", "end"]
     return lines
 
 
@@ -268,9 +270,9 @@ def access_times(bench, edges):
 
 def read_bench():
     bench = Bench("read", "read access, clock to the last DOUT bit, both polarities")
-    bench.accesses = [Access(True, True, 15, 0x0000), Access(True, True, 0, 0xFFFF),
-                      Access(True, False, 15), Access(True, False, 0), Access(True, False, 15)]
-    bench.measures = access_times(bench, [(3, True), (4, False)])
+    bench.preset = {15: 0x0000, 0: 0xFFFF}
+    bench.accesses = [Access(True, False, 15), Access(True, False, 0), Access(True, False, 15)]
+    bench.measures = access_times(bench, [(1, True), (2, False)])
     bench.control = ['if errors = 0', '  echo "t_access_ns = $&t_access"', 'end', 'echo "read_errors = $&errors"']
     return bench
 
@@ -284,6 +286,7 @@ def pattern_bench():
     bench.accesses = [Access(True, True, word, value) for word, value in order]
     bench.accesses += [Access(True, False, word) for word, _ in order]
     bench.control = ['echo "errors = $&errors"']
+
     return bench
 
 
@@ -291,22 +294,30 @@ def wakeup_bench():
     """Data held before power-down, CLK running with EN low until t_PDCLK, then all 16 words read."""
     bench = Bench("wakeup", "power-down release to the first correct read, all words")
     bench.preset = {word: (0x1111 * (word % 15 + 1)) ^ (0xFFFF if word % 2 else 0) for word in range(WORDS)}
-    release = 44.5                             # PD falls 0.5 ns before a CLK edge that carries EN low
+    release = bench.release = 24.5             # PD falls 0.5 ns before a CLK edge that carries EN low
     t_pdclk = 10.5                             # first access edge after PD falls, the datasheet value
-    bench.first_edge = 25.0
-    bench.pd = [(0.0, 0), (1.0, 1), (8.0, 0), (20.0, 1), (release, 0)]
+    bench.first_edge = 5.0
+    bench.pd = [(0.0, 0), (1.0, 1), (4.0, 0), (12.0, 1), (release, 0)]
     idle = int(round((release + t_pdclk - bench.first_edge) / bench.period))
     bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, word) for word in range(WORDS)]
-    when = bench.edge(idle) - 1.0
-    lines, names = ["let level9 = 1.8*threshold", "let level1 = 0.2*threshold"], []
+    # The output latches come up in any state after the wake, so a bit can be right before the
+    # read. The figure is the last time the whole word became right, and never before the edge.
+    lines = ["let level9 = 1.8*threshold", "let level1 = 0.2*threshold"]
     value = bench.preset[0]
-    for bit in range(BITS):
-        level, direction = ("9", "rise") if (value >> bit) & 1 else ("1", "fall")
-        lines.append(f"meas tran w{bit} trig v(pd) val=$&threshold td={release - 1.0:.3f}n fall=1 "
-                     f"targ v(dout{bit}) val=$&level{level} td={when:.3f}n {direction}=1")
-        names.append(f"w{bit}")
-    bench.measures = lines + worst_of(names, "worst") + ["let t_wake = 1e9*worst"]
+    terms = [f"(v(dout{bit}) gt level9)" if (value >> bit) & 1 else f"(v(dout{bit}) lt level1)" for bit in range(BITS)]
+    lines.append("let right = " + terms[0])
+    lines += [f"let right = right * {term}" for term in terms[1:]]
+    # Only up to the next read, whose data may match the first word's in places.
+    lines += [f"let right = right * (time lt {bench.edge(idle + 1) + 0.5:.3f}e-9)", "let right[0] = 0",
+              f"meas tran t_right when right=0.5 rise=last",
+              f"meas tran t_release when v(pd)=$&threshold fall=last",
+              f"meas tran t_edge when v(clk)=$&threshold td={bench.edge(idle) - 1.0:.3f}n rise=1",
+              "let t_settled = t_right",
+              "if t_edge gt t_right", "  let t_settled = t_edge", "end",
+              "let t_wake = 1e9*(t_settled - t_release)"]
+    bench.measures = lines
     bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"']
+
     return bench
 
 
@@ -333,12 +344,13 @@ def march_bench():
     bench.first_edge = 20.0
     bench.test = [(0.0, 1)]
     bench.accesses = []
-    bench.stop = 23.0 + 90 * bench.period
+    bench.stop = 23.0 + 84 * bench.period           # DONE rose at 821 ns at tt
     bench.strobe = False
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",
-                   "let pass = 0", "if pass_level > threshold", "  if done_level > threshold", "    let pass = 1", "  end", "end"]
+                   "let pass = 0", "if pass_level gt threshold", "  if done_level gt threshold", "    let pass = 1", "  end", "end"]
     bench.control = ['echo "pass = $&pass"', "meas tran t_done when v(done)=$&threshold rise=1"]
+
     return bench
 
 
@@ -349,15 +361,14 @@ def leakage_bench():
     bench.pd = [(0.0, 1)]
     bench.powered = False
     bench.strobe = False
-    bench.step = "10n"
-    bench.stop = 2000.0
-    bench.extra = ["meas tran i_vdd avg i(vvdd) from=1000n to=2000n",
-                   "meas tran i_vdda avg i(vvdda) from=1000n to=2000n",
-                   "let i_vdd_na = -1e9*i_vdd", "let i_vdda_na = -1e9*i_vdda", "let i_pd_ua = -1e6*(i_vdd+i_vdda)",
-                   "meas tran v_vddp find v(xdut.vddp) at=2000n",
-                   "meas tran v_bl0_early find v(xdut.bl0) at=1000n", "meas tran v_bl0 find v(xdut.bl0) at=2000n",
-                   "meas tran v_blb0_early find v(xdut.blb0) at=1000n", "meas tran v_blb0 find v(xdut.blb0) at=2000n",
-                   "meas tran v_bl15 find v(xdut.bl15) at=2000n", "meas tran v_blb15 find v(xdut.blb15) at=2000n"]
+    bench.step = "1n"
+    bench.stop = 100.0
+    levels = []
+    for node in ("vddp", "bl0", "blb0", "bl15", "blb15"):
+        levels += [f"meas tran v_{node}_early find v(xdut.{node}) at=50n", f"meas tran v_{node} find v(xdut.{node}) at=99n"]
+    bench.extra = ["meas tran i_vdd avg i(vvdd) from=50n to=99n",
+                   "meas tran i_vdda avg i(vvdda) from=50n to=99n",
+                   "let i_vdd_na = -1e9*i_vdd", "let i_vdda_na = -1e9*i_vdda", "let i_pd_ua = -1e6*(i_vdd+i_vdda)", *levels]
     bench.control = ['echo "i_vdd_na = $&i_vdd_na"', 'echo "i_vdda_na = $&i_vdda_na"', 'echo "i_pd_ua = $&i_pd_ua"']
     return bench
 
@@ -366,14 +377,15 @@ def retention_bench():
     """VDDA lowered to {vret} inside power-down and restored before release, then four words read."""
     bench = Bench("retention", "data retained with the array at the retention voltage")
     bench.preset = dict(PATTERN)
-    bench.first_edge = 25.0
-    release = 84.5
-    bench.pd = [(0.0, 0), (1.0, 1), (8.0, 0), (20.0, 1), (release, 0)]
-    bench.vdda = [(0.0, "{vdda}"), (25.0, "{vret}"), (70.0, "{vdda}")]
+    bench.first_edge = 5.0
+    release = 44.5
+    bench.pd = [(0.0, 0), (1.0, 1), (4.0, 0), (12.0, 1), (release, 0)]
+    bench.vdda = [(0.0, "{vdda}"), (14.0, "{vret}"), (35.0, "{vdda}")]
     idle = int(round((release + 10.5 - bench.first_edge) / bench.period))
     bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, word) for word in PATTERN]
-    bench.extra = ["meas tran v_retained min v(vdda) from=30n to=65n"]
+    bench.extra = ["meas tran v_retained min v(vdda) from=20n to=34n"]
     bench.control = ['echo "errors = $&errors"']
+
     return bench
 
 

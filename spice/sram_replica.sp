@@ -31,8 +31,9 @@ xdsa   VDDP rbl  dtail VSS sg13_lv_nmos w=6.00u l=0.13u   $ sense amplifier inpu
 xpre   rbl  PCHB VDDA VDDA sg13_lv_pmos w=0.40u l=0.13u   $ as the column precharge
 
 * discharge stacks
-* Two stacks of read-stack size, storage gate on VDDA. The detector trips with
-* a typical cell's bitline split near a quarter of VDDA.
+* Two read stacks with the storage gate on VDDA discharge rbl at twice a cell's
+* rate. Together with the detector delay, a cell at -3 sigma has split its
+* bitline by about half of VDDA when SAE rises.
 xra1   rbl  RWLR rs1  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ read access device
 xrd1   rs1  VDDA VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ read data device
 xra2   rbl  RWLR rs2  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
@@ -41,7 +42,7 @@ xrd2   rs2  VDDA VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
 * row wordline load
 * RWLR carries the load of a row, so its driver edge matches a row's RWL.
 xrow   VSS  RWLR VSS  VSS  sg13_lv_nmos w=9.00u l=0.13u ng=30   $ the other 30 read gates of a row
-xrwire RWLR VSS  cparasitic c=5f
+xrwire RWLR VSS  cparasitic c=6f
 
 * detector and enable driver
 xpdt   det  rbl  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u   $ trips near VDDP/2
@@ -50,6 +51,6 @@ xpb    sab  det  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE edge is 
 xnb    sab  det  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u   $ fan-out 5 into the driver
 xpd    SAE  sab  VDDP VDDP sg13_lv_pmos w=10.0u l=0.13u   $ 16 sense amplifiers and the wire
 xnd    SAE  sab  VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u   $ resets SAE during precharge
-xswire SAE  VSS  cparasitic c=5f
+xswire SAE  VSS  cparasitic c=15f
 
 .ends sram_replica

@@ -120,3 +120,63 @@ def test_a_hand_edit_of_a_generated_deck_is_found(tmp_path):
     deck.write_text(deck.read_text().replace("sg13g2_buf_1", "sg13g2_buf_2", 1))
     done = subprocess.run([sys.executable, str(copy / "generate.py"), "--check"], capture_output=True, text=True)
     assert done.returncode == 1 and "read.sp" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Wake-up time
+# ------------------------------------------------------------------------------
+
+def edge_of(bench):
+    return bench.edge(int(round((bench.release + 10.5 - bench.first_edge) / bench.period)))
+
+
+def wake_sources(bench, late_bit, late_time):
+    """PD falls at the bench's release and CLK rises at the first access edge; one bit settles at late_time."""
+    release = bench.release
+    edge = bench.edge(int(round((release + 10.5 - bench.first_edge) / bench.period)))
+    word = bench.preset[0]
+    lines = ["vvdd vdd 0 1.2", f"vpd pd 0 pwl(0 1.2 {release}n 1.2 {release + 0.1}n 0)",
+             f"vclk clk 0 pwl(0 0 {edge - 0.05}n 0 {edge + 0.05}n 1.2)", "rpd pd 0 1k", "rclk clk 0 1k"]
+    for bit in range(generate.BITS):
+        high = (word >> bit) & 1
+        final = 1.2 if high else 0.0
+        start = final if bit != late_bit else 1.2 - final
+        lines.append(f"vd{bit} dout{bit} 0 pwl(0 {start} {late_time}n {start} {late_time + 0.1}n {final})")
+        lines.append(f"r{bit} dout{bit} 0 1k")
+    return lines, edge
+
+
+@pytest.mark.parametrize("late_bit", [0, 1])
+def test_wake_time_is_the_last_bit_to_settle(tmp_path, late_bit):
+    bench = generate.wakeup_bench()
+    lines, edge = wake_sources(bench, late_bit, edge_of(bench) + 3.0)
+    control = [".control", "tran 0.05n 60n", "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply/2",
+               *bench.measures, 'echo "t_wake_ns = $&t_wake"', ".endc"]
+    text = run_ngspice(tmp_path, lines + control)
+    assert value(text, "t_wake_ns") == pytest.approx(edge_of(bench) + 3.09 - bench.release - 0.05, abs=0.03)
+
+
+def test_wake_time_is_never_before_the_edge(tmp_path):
+    bench = generate.wakeup_bench()
+    lines, edge = wake_sources(bench, 0, bench.release + 1.5)
+    control = [".control", "tran 0.05n 60n", "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply/2",
+               *bench.measures, 'echo "t_wake_ns = $&t_wake"', ".endc"]
+    text = run_ngspice(tmp_path, lines + control)
+    assert value(text, "t_wake_ns") == pytest.approx(edge - bench.release - 0.05, abs=0.03)
+
+
+def test_wake_time_ignores_later_reads(tmp_path):
+    bench = generate.wakeup_bench()
+    settle = edge_of(bench) + 3.0
+    lines, edge = wake_sources(bench, 0, settle)
+    # The next read takes bit 0 away and a later one brings it back.
+    lines = [line for line in lines if not line.startswith("vd0 ")]
+    high = bench.preset[0] & 1
+    final, other = (1.2, 0.0) if high else (0.0, 1.2)
+    later = edge + 12.0
+    lines.append(f"vd0 dout0 0 pwl(0 {other} {settle}n {other} {settle + 0.1}n {final} {later}n {final} "
+                 f"{later + 0.1}n {other} {later + 1}n {other} {later + 1.1}n {final})")
+    control = [".control", "tran 0.05n 60n", "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply/2",
+               *bench.measures, 'echo "t_wake_ns = $&t_wake"', ".endc"]
+    text = run_ngspice(tmp_path, lines + control)
+    assert value(text, "t_wake_ns") == pytest.approx(settle + 0.09 - bench.release - 0.05, abs=0.03)

@@ -1,0 +1,17 @@
+# Timestep too small with the periphery collapsed
+
+Whole-macro runs that began in power-down stopped with "Timestep too small"
+between 0.6 and 26 ns, each time naming the internal node of the bench's clock
+buffer, with Gear or trapezoidal integration at the default tolerance. The
+same deck with the operating point taken while powered passed.
+
+Cause: with VDDP at 0 V the periphery's internal nodes are held only by the
+off currents of their devices, so the operating point in power-down is badly
+conditioned, and the first steps after it fail to converge. A shunt of 1e14
+ohm on every node did not help.
+
+Fix: the powered benches start the transient from zero with uic and the
+stored states, with PD low at t = 0, and a PD pulse from 1 to 8 ns resets the
+periphery as at power-on. This also saves the operating point, which took more
+time than a 50 ns transient. The leakage bench, which needs the settled state
+in power-down, takes its operating point there and runs only 100 ns after it.
