@@ -25,7 +25,8 @@ vvdda vdda 0 {vdda}
 * ------------------------------------------------------------------------------
 * Phases in ns: read of the initial 0 at 0.5, write 1 at 3.4, read 1 at 6.3,
 * write 0 at 9.2. The row drivers of sram_decoder are about as strong as a
-* buf_1, so buf_1 drives RWL, RWLR and WWL.
+* buf_1, so buf_1 drives RWL, RWLR and WWL. The offset search sets vrow to VDD,
+* which keeps the RWL buffer input at or below 0 V while RWLR still pulses.
 
 vpch  pch_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 2.2n {vdd} 2.3n 0 3.2n 0 3.3n {vdd}
 + 5.1n {vdd} 5.2n 0 6.1n 0 6.2n {vdd} 8.0n {vdd} 8.1n 0 9.0n 0 9.1n {vdd}
@@ -80,7 +81,8 @@ xlsep vddp sae  vddp vddp sg13_lv_pmos w=30u   l=0.13u ng=30   $ 15 sets of four
 * Column
 * ------------------------------------------------------------------------------
 * The other cells hold 0, so their read stacks leak onto BL, the side that must
-* stay high when a 1 is read.
+* stay high when a 1 is read. Every cell, the replica's too, starts from a set
+* state, because an operating point can leave a symmetric cell metastable.
 
 xpre   bl blb pchb vdda sram_precharge
 xwrite bl blb d wrp vddp 0 sram_write_driver
@@ -124,6 +126,22 @@ xrep   rwlr pchb sae vdda vddp 0 sram_replica
 .ic v(xcell13.q)=0 v(xcell13.qb)={vdda}
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdda}
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdda}
+.ic v(xrep.xcell0.q)=0 v(xrep.xcell0.qb)={vdda}
+.ic v(xrep.xcell1.q)=0 v(xrep.xcell1.qb)={vdda}
+.ic v(xrep.xcell2.q)=0 v(xrep.xcell2.qb)={vdda}
+.ic v(xrep.xcell3.q)=0 v(xrep.xcell3.qb)={vdda}
+.ic v(xrep.xcell4.q)=0 v(xrep.xcell4.qb)={vdda}
+.ic v(xrep.xcell5.q)=0 v(xrep.xcell5.qb)={vdda}
+.ic v(xrep.xcell6.q)=0 v(xrep.xcell6.qb)={vdda}
+.ic v(xrep.xcell7.q)=0 v(xrep.xcell7.qb)={vdda}
+.ic v(xrep.xcell8.q)=0 v(xrep.xcell8.qb)={vdda}
+.ic v(xrep.xcell9.q)=0 v(xrep.xcell9.qb)={vdda}
+.ic v(xrep.xcell10.q)=0 v(xrep.xcell10.qb)={vdda}
+.ic v(xrep.xcell11.q)=0 v(xrep.xcell11.qb)={vdda}
+.ic v(xrep.xcell12.q)=0 v(xrep.xcell12.qb)={vdda}
+.ic v(xrep.xcell13.q)=0 v(xrep.xcell13.qb)={vdda}
+.ic v(xrep.xcell14.q)=0 v(xrep.xcell14.qb)={vdda}
+.ic v(xrep.xcell15.q)=0 v(xrep.xcell15.qb)={vdda}
 
 * ------------------------------------------------------------------------------
 * Read run, then the offset search

@@ -349,7 +349,7 @@ def march_bench():
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",
                    "let pass = 0", "if pass_level gt threshold", "  if done_level gt threshold", "    let pass = 1", "  end", "end"]
-    bench.control = ['echo "pass = $&pass"', "meas tran t_done when v(done)=$&threshold rise=1"]
+    bench.control = ['echo "pass = $&pass"', "meas tran t_done when v(done)=$&threshold td=10n rise=1"]
 
     return bench
 

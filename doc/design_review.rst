@@ -41,7 +41,10 @@ The table lists every finding with its severity and its fix.
        weak cell, and the project row sense_margin holds the split minus the
        same sample's offset.
      - sense_margin on the column bench, 30 samples at every corner. The
-       planted replica with half its stacks is still to come.
+       split at SAE came out at 550 to 700 mV, far above the planned 50 to
+       70 mV, because the read current is 33 uA at ss_cold. A replica with
+       half its stacks therefore widens the margin, and the planted fault
+       for this row must fire SAE early instead. It is still to come.
    * - R3
      - The write margin and SNM benches print no figure for a sample that
        never flips, VDD for one that flips at once, and too high a mean when
@@ -105,7 +108,8 @@ The table lists every finding with its severity and its fix.
      - The march and the whole CI run exceed the time budget.
      - blocker
      - Every whole-macro deck prints ngspice's iteration count, and the march
-       is held to 35,000 iterations.
+       is held to 35,000 iterations. This is still open: the march took
+       about 63,000 iterations a corner, and the CI run about 90 minutes.
      - The iteration counts in each bench log, and the wall time that CI
        prints.
    * - R11

@@ -65,11 +65,45 @@ and starts one access.
 | VDDA | supply | Array, equal to VDD in operation, down to 0.7 V in power-down |
 | VSS | ground | Common ground |
 
-t_PDCLK is 10.5 ns, the first access edge of the wake-up testbench.
+t_PDCLK is 10.5 ns, the time from PD falling to the first CLK edge that may
+carry EN high. The wake-up testbench clocks its first read at that edge.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each locked row over its corners and
+temperatures, from the CI run `signoff run signoff/sram16x16.toml` (report in
+build/signoff/sram16x16/). Every figure is from the schematic with estimated
+wire loads, on transistors. No figure comes from an extracted layout or from
+the model yet, because neither exists.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Read access, clock to last DOUT bit | at most 5 ns | 3.71 ns | ss_cold, -40 C | schematic |
+| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples |
+| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.08 ns | ss_cold, 85 C | schematic |
+| Power-down leakage, ff, 1.32 V, 85 C | at most 1 uA | 0.560 uA | ff_hot | schematic |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 121.7 uA | tt | schematic |
+| March of 80 operations | passes | passes at tt, ss_cold, ff_hot, sf_hot; no figure at fs_cold (pending) | every corner | schematic |
+| Pattern of four words, typical | 0 errors | 0 | tt | schematic |
+| Pattern of four words | 0 errors | 0 | every corner | schematic |
+| Sense margin, split at SAE minus own offset | at least 0 mV | 468.0 mV | sf_hot, 85 C | schematic, 30 samples |
+| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | schematic |
+| Model against extracted array | within 15% | not built | | |
+| Self-test bench, reset test, flow | | not built | | |
+
+The supply current splits into 98.8 uA from VDD and 22.9 uA from VDDA. The
+leakage splits into 187 nA from VDD and 374 nA from VDDA, with VDDP at 0.1 mV
+and the bitlines settled at 16 mV and 220 mV. The leakage figure is for all
+words at 0x0000; other data patterns have not been run. The items still open
+are listed in signoff/pending, which CI prints.
+
+Figure 1 shows a read of word 0 at tt and -40 C, made by
+`python3 scripts/plot_read.py build/signoff/sram16x16/spec/read/tt_temp_-40 doc/read_tt.png`
+from the same run.
+
+![Read waveforms at tt](doc/read_tt.png)
 
 ## 4 Sign-off
 
@@ -96,3 +130,27 @@ checks that the generated netlists and decks match their generators
 (spice/generate.py, benches/generate.py). `make test` runs the project's own
 tests, and `make signoff` runs `signoff run` on every configuration in
 signoff/.
+
+## 6 Simulation budget
+
+Every whole-macro deck prints ngspice's transient iteration count
+(`Transient iterations`) in its run log. The macro with its bench buffers has
+about 4,900 transistors, 882 of them in the self-test logic, and one iteration
+costs about 30 ms, almost all of it in the device models. The march is held to
+35,000 iterations at one corner, and this is not met. MATS+ needs at least 82
+cycles, and each cycle of the whole macro took about 700 iterations, so the
+march took 62,841 iterations at ss_cold and 64,447 at sf_hot in the CI run
+(build/signoff/sram16x16/spec/march/CORNER/run.log). The march at fs_cold
+stopped in that run with "Timestep too small" at 153 ns and prints no pass,
+so it stands in signoff/pending (doc/failures/collapsed_periphery_timestep.md).
+
+The whole CI run (`bash .ci/run` in a fresh clone) took 73 minutes on 8 cores,
+of which the specification check took 62 minutes and the planted fault 4.5
+minutes. That is well over the aim of 30 minutes, and the march, at about 50
+minutes a corner, sets it.
+
+## 7 Documents
+
+The design review record is doc/design_review.rst, the bitcell's sizing and
+leakage record doc/bitcell.md, and every design failure met so far has a short
+note in doc/failures/.

@@ -15,3 +15,10 @@ stored states, with PD low at t = 0, and a PD pulse from 1 to 8 ns resets the
 periphery as at power-on. This also saves the operating point, which took more
 time than a 50 ns transient. The leakage bench, which needs the settled state
 in power-down, takes its operating point there and runs only 100 ns after it.
+
+The same stop came back in the CI run of the march at fs_cold, at 153.3 ns,
+again naming the clock buffer's internal node, with the periphery powered. A
+rerun of that deck to 200 ns with `.options cshunt=1e-17` (10 aF from every
+node to ground) and with trapezoidal integration both ran through. The shunt
+has not been run over the other corners yet, so the decks do not carry it, and
+the march at fs_cold stands in signoff/pending.
