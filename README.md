@@ -125,7 +125,8 @@ make read
 bash .ci/run
 ```
 
-`make` synthesises the self-test logic to kit cells (build/sram_bist.sp) and
+The read plot of section 3 needs matplotlib (`python3 -m pip install
+matplotlib`), which CI does not use. `make` synthesises the self-test logic to kit cells (build/sram_bist.sp) and
 checks that the generated netlists and decks match their generators
 (spice/generate.py, benches/generate.py). `make test` runs the project's own
 tests, and `make signoff` runs `signoff run` on every configuration in
