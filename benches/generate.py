@@ -234,9 +234,8 @@ def saves(lines):
 def deck(bench):
     lines = [f"* {bench.name}: {bench.title}"] + banner(f"{bench.name}.sp", bench.title)[1:]
     lines += includes() + supplies(bench) + pins(bench) + macro() + presets(bench)
-    lines += ["* analysis", saves(lines + bench.extra + bench.measures + strobes(bench)[0] if bench.strobe else lines + bench.extra + bench.measures),
-              bench.options]
     found, checks = strobes(bench) if bench.strobe else ([], [])
+    lines += ["* analysis", saves(lines + bench.extra + bench.measures + found), bench.options]
     lines += [""] + control(bench, found, checks) + ["", ".end"]
     return lines
 
@@ -286,7 +285,6 @@ def pattern_bench():
     bench.accesses = [Access(True, True, word, value) for word, value in order]
     bench.accesses += [Access(True, False, word) for word, _ in order]
     bench.control = ['echo "errors = $&errors"']
-
     return bench
 
 
@@ -305,11 +303,11 @@ def wakeup_bench():
     lines = ["let level9 = 1.8*threshold", "let level1 = 0.2*threshold"]
     value = bench.preset[0]
     terms = [f"(v(dout{bit}) gt level9)" if (value >> bit) & 1 else f"(v(dout{bit}) lt level1)" for bit in range(BITS)]
-    lines.append("let right = " + terms[0])
-    lines += [f"let right = right * {term}" for term in terms[1:]]
+    lines.append("let word_right = " + terms[0])
+    lines += [f"let word_right = word_right * {term}" for term in terms[1:]]
     # Only up to the next read, whose data may match the first word's in places.
-    lines += [f"let right = right * (time lt {bench.edge(idle + 1) + 0.5:.3f}e-9)", "let right[0] = 0",
-              f"meas tran t_right when right=0.5 rise=last",
+    lines += [f"let word_right = word_right * (time lt {bench.edge(idle + 1) + 0.5:.3f}e-9)", "let word_right[0] = 0",
+              "meas tran t_right when word_right=0.5 rise=last",
               f"meas tran t_release when v(pd)=$&threshold fall=last",
               f"meas tran t_edge when v(clk)=$&threshold td={bench.edge(idle) - 1.0:.3f}n rise=1",
               "let t_settled = t_right",
@@ -317,7 +315,6 @@ def wakeup_bench():
               "let t_wake = 1e9*(t_settled - t_release)"]
     bench.measures = lines
     bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"']
-
     return bench
 
 
@@ -350,7 +347,6 @@ def march_bench():
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",
                    "let pass = 0", "if pass_level gt threshold", "  if done_level gt threshold", "    let pass = 1", "  end", "end"]
     bench.control = ['echo "pass = $&pass"', "meas tran t_done when v(done)=$&threshold td=10n rise=1"]
-
     return bench
 
 
@@ -385,7 +381,6 @@ def retention_bench():
     bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, word) for word in PATTERN]
     bench.extra = ["meas tran v_retained min v(vdda) from=20n to=34n"]
     bench.control = ['echo "errors = $&errors"']
-
     return bench
 
 
