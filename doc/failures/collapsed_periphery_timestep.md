@@ -19,6 +19,10 @@ in power-down, takes its operating point there and runs only 100 ns after it.
 The same stop came back in the CI run of the march at fs_cold, at 153.3 ns,
 again naming the clock buffer's internal node, with the periphery powered. A
 rerun of that deck to 200 ns with `.options cshunt=1e-17` (10 aF from every
-node to ground) and with trapezoidal integration both ran through. The shunt
-has not been run over the other corners yet, so the decks do not carry it, and
-the march at fs_cold stands in signoff/pending.
+node to ground) and with trapezoidal integration both ran through.
+
+Fix: the march deck carries the 10 aF shunt, which is far below the
+capacitance of any wire or gate it sits beside. With it, `signoff sim
+signoff/sram16x16.toml march --corner fs_cold` ran the whole march, raised
+DONE at 831 ns with PASS high, and took 67,385 iterations. The other decks do
+not carry the shunt, since none of them has stopped.
