@@ -109,7 +109,7 @@ The table lists every finding with its severity and its fix.
      - blocker
      - Every whole-macro deck prints ngspice's iteration count, and the march
        is held to 35,000 iterations. This is still open: the march took
-       about 63,000 iterations a corner, and the CI run about 90 minutes.
+       62,540 to 79,203 iterations a corner, and the CI run 69 minutes.
      - The iteration counts in each bench log, and the wall time that CI
        prints.
    * - R11

@@ -84,7 +84,7 @@ the model yet, because neither exists.
 | Wake-up, PD falling to first correct read | at most 20 ns | 14.08 ns | ss_cold, 85 C | schematic |
 | Power-down leakage, ff, 1.32 V, 85 C | at most 1 uA | 0.560 uA | ff_hot | schematic |
 | Supply current, 50 MHz, reads and writes | at most 200 uA | 121.7 uA | tt | schematic |
-| March of 80 operations | passes | passes at tt, ss_cold, ff_hot, sf_hot; no figure at fs_cold (pending) | every corner | schematic |
+| March of 80 operations | passes | passes at every corner (tt, ss_cold, ff_hot, sf_hot, fs_cold) | every corner | schematic |
 | Pattern of four words, typical | 0 errors | 0 | tt | schematic |
 | Pattern of four words | 0 errors | 0 | every corner | schematic |
 | Sense margin, split at SAE minus own offset | at least 0 mV | 468.0 mV | sf_hot, 85 C | schematic, 30 samples |
@@ -139,16 +139,19 @@ Every whole-macro deck prints ngspice's transient iteration count
 about 4,900 transistors, 882 of them in the self-test logic, and one iteration
 costs about 30 ms, almost all of it in the device models. The march is held to
 35,000 iterations at one corner, and this is not met. MATS+ needs at least 82
-cycles, and each cycle of the whole macro took about 700 iterations, so the
-march took 62,841 iterations at ss_cold and 64,447 at sf_hot in the CI run
-(build/signoff/sram16x16/spec/march/CORNER/run.log). The march at fs_cold
-stopped in that run with "Timestep too small" at 153 ns and prints no pass,
-so it stands in signoff/pending (doc/failures/collapsed_periphery_timestep.md).
+cycles, and over the 863 ns transient each 10 ns cycle of the whole macro took
+about 720 to 920 iterations, so in the CI run the march took 62,540 iterations
+at ss_cold, 64,302 at sf_hot, 67,385 at fs_cold, 75,096 at tt and 79,203 at
+ff_hot (build/signoff/sram16x16/spec/march/CORNER/run.log); this stands in
+signoff/pending. The march at fs_cold had stopped with "Timestep too small"
+until its deck took a 10 aF shunt on every node and Gear integration
+(doc/failures/collapsed_periphery_timestep.md); it now runs through and passes.
 
-The whole CI run (`bash .ci/run` in a fresh clone) took 73 minutes on 8 cores,
-of which the specification check took 62 minutes and the planted fault 4.5
-minutes. That is well over the aim of 30 minutes, and the march, at about 50
-minutes a corner, sets it.
+The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 69
+minutes (4,118 s) on 8 cores, of which the specification check took 63 minutes
+and the planted fault 5.4 minutes. That is well over the aim of 30 minutes, and
+the march sets it: its five corners ran side by side for 35 to 44 minutes each,
+as the times of their run folders and logs show.
 
 ## 7 Documents
 
