@@ -343,10 +343,10 @@ def march_bench():
     bench.accesses = []
     bench.stop = 23.0 + 84 * bench.period           # DONE rose at 821 ns at tt
     bench.strobe = False
-    # A 10 aF shunt on every node, far below any wire's own capacitance, lets the step
-    # control pass the edges of the 882-transistor logic at fs, -40 C, where the run
-    # without it stopped with "Timestep too small" at 153 ns.
-    bench.options = ".options method=gear reltol=1e-3 klu cshunt=1e-17"
+    # A 10 aF shunt on every node, far below any wire's own capacitance: without it the
+    # march at fs, -40 C stopped with "Timestep too small" at 153 ns on the internal
+    # node of the bench's clock buffer (doc/failures/collapsed_periphery_timestep.md).
+    bench.options += " cshunt=1e-17"
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",
                    "let pass = 0", "if pass_level gt threshold", "  if done_level gt threshold", "    let pass = 1", "  end", "end"]

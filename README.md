@@ -71,7 +71,8 @@ carry EN high. The wake-up testbench clocks its first read at that edge.
 ## 3 Results
 
 The table below gives the worst figure of each locked row over its corners and
-temperatures, from the CI run `signoff run signoff/sram16x16.toml` (report in
+temperatures, from `signoff run signoff/sram16x16.toml` in the CI run of
+commit de7d1bb (`bash .ci/run` in a fresh clone; report in
 build/signoff/sram16x16/). Every figure is from the schematic with estimated
 wire loads, on transistors. No figure comes from an extracted layout or from
 the model yet, because neither exists.

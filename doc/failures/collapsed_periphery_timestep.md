@@ -21,8 +21,15 @@ again naming the clock buffer's internal node, with the periphery powered. A
 rerun of that deck to 200 ns with `.options cshunt=1e-17` (10 aF from every
 node to ground) and with trapezoidal integration both ran through.
 
+Cause: not found beyond the node that the stop names. With the periphery
+powered, the operating point is not the trouble this time; the step control
+gives up at that node at fs and -40 C, and either a small capacitance on every
+node or the other integration method carries it past.
+
 Fix: the march deck carries the 10 aF shunt, which is far below the
 capacitance of any wire or gate it sits beside. With it, `signoff sim
 signoff/sram16x16.toml march --corner fs_cold` ran the whole march, raised
-DONE at 831 ns with PASS high, and took 67,385 iterations. The other decks do
-not carry the shunt, since none of them has stopped.
+DONE at 831 ns with PASS high, and took 67,385 iterations. In the CI run of
+commit de7d1bb (`bash .ci/run` in a fresh clone) the march with the shunt passed at all five corners, in 62,540 to
+79,203 iterations. The other decks do not carry the shunt, since none of them
+has stopped.
