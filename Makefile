@@ -8,9 +8,9 @@ export TMPDIR ?= /tmp
 
 BUILD := build
 
-.PHONY: all bist netlists test signoff check read clean
+.PHONY: all bist netlists layout kit-rules test signoff check read crossings clean
 
-all: bist netlists
+all: bist netlists layout
 
 # self-test logic
 bist: $(BUILD)/sram_bist.sp
@@ -27,6 +27,17 @@ netlists:
 	$(PYTHON) spice/generate.py --check
 	$(PYTHON) benches/generate.py --check
 
+# drawn bitcell array, redrawn on every call since it takes seconds
+layout:
+	mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/sram_array.tcl < /dev/null > $(BUILD)/sram_array.magic.log 2>&1
+	test -s $(BUILD)/layout/sram_array.gds
+
+# latch-up and wide-metal space rules of the kit, measured on the array
+kit-rules: layout
+	$(PYTHON) scripts/kit_rules.py $(BUILD)/layout/sram_array.gds
+
 # project tests
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -34,10 +45,22 @@ test: all
 # sign-off, every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each with its own log, printed whole
+# once all have ended.
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
-check: test signoff
+check: test kit-rules signoff
+
+# corner crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # main job: the read bench at the typical corner
 read: all

@@ -10,7 +10,10 @@
 .include ../spice/sram_sense_amp.sp
 .include ../spice/sram_dout.sp
 .include ../spice/sram_replica.sp
-.options klu
+
+* Every run starts from an operating point whose plain Newton pass fails and
+* falls back to gmin stepping, so the deck skips that pass.
+.options klu noopiter
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -108,7 +111,7 @@ xcell12  bl blb wwlx 0 vdda 0 sram_bitcell
 xcell13  bl blb wwlx 0 vdda 0 sram_bitcell
 xcell14  bl blb wwlx 0 vdda 0 sram_bitcell
 xcell15  bl blb wwlx 0 vdda 0 sram_bitcell
-xrep   rwlr pchb sae vdda vddp 0 sram_replica
+xrep   rwlr pchb vdd 0 sae vdda vddp 0 sram_replica
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdda} v(xdout.q)=0 v(xdout.qb)={vdd}
 .ic v(xcell1.q)=0 v(xcell1.qb)={vdda}
@@ -147,29 +150,49 @@ xrep   rwlr pchb sae vdda vddp 0 sram_replica
 * Read run, then the offset search
 * ------------------------------------------------------------------------------
 * Read 0 must leave BL - BLB below the offset at SAE and read 1 above it. The
-* search repeats the first read with RWL held low, the split forced through
-* 2 kOhm and its high side at VDDA, as a read leaves it. SAE still comes from
-* the replica.
+* search repeats the first read with RWL held low and the split forced through
+* 2 kOhm. Its high side sits where the bitline that stays high was at SAE in
+* this sample's own read (BL in the read of 1 for a positive split, BLB in the
+* read of 0 for a negative one), so the amplifier decides at the common mode
+* of a read. SAE still comes from the replica.
+*
+* The search drivers run 0.25 ns ahead of the read's, which cuts idle time
+* before the precharge ends, and each search run stops 0.5 ns after its own
+* SAE. Seven steps over +-64 mV leave a bracket of 1 mV. An offset at the edge
+* of that range, or a search run that stopped early, prints no offset and no
+* margin.
 
 .control
-let low  = -0.128
-let high = 0.128
-let step = 0
-let try  = 0
+let span   = 0.064
+let low    = -span
+let high   = span
+let step   = 0
+let try    = 0
 let supply = 0
 let array  = 0
 let half   = 0
+let top0   = 0
+let top1   = 0
+let stop   = 0
+let last   = 0
+let vset   = 0
+let vreset = 0
+let whole  = 1
 
-save v(vdd) v(vdda) v(bl) v(blb) v(sae) v(rwlr) v(dout) v(setb) v(rstb) v(xcell0.q)
-tran 20p 11.5n
+* read run
+save v(vdd) v(vdda) v(bl) v(blb) v(sae) v(rwlr) v(dout) v(xcell0.q)
+tran 20p 11.5n 0 100p
 let supply = v(vdd)[0]
 let array = v(vdda)[0]
 let half = supply/2
 let bitsplit = v(bl) - v(blb)
 meas tran t_sae0  trig v(rwlr) val=$&half rise=1 targ v(sae) val=$&half rise=1
 meas tran t_sae1  trig v(rwlr) val=$&half rise=2 targ v(sae) val=$&half rise=2
+meas tran sae_at  when v(sae)=$&half rise=1
 meas tran split0  find bitsplit when v(sae)=$&half rise=1
 meas tran split1  find bitsplit when v(sae)=$&half rise=2
+meas tran high0   find v(blb) when v(sae)=$&half rise=1
+meas tran high1   find v(bl) when v(sae)=$&half rise=2
 meas tran dout_0  find v(dout) at=3.3n
 meas tran dout_1  find v(dout) at=9.1n
 meas tran q_1     find v(xcell0.q) at=6.0n
@@ -180,24 +203,38 @@ let ok = high_ok & low_ok
 let sae_ns = 1e9*max(t_sae0, t_sae1)
 let read0_mv = 1000*split0
 let read1_mv = 1000*split1
+let top0 = high0
+let top1 = high1
+let stop = sae_at - 0.25n + 0.5n
 set column_ok = $&ok
 set t_sae_ns = $&sae_ns
 set read0_mv = $&read0_mv
 set read1_mv = $&read1_mv
 
+* offset search
 alter rfbl = 2k
 alter rfblb = 2k
 alter vrow dc = $&supply
+alter @vpch[pwl] = [ 0 0 0.05n 0 0.15n $&supply 10n $&supply ]
+alter @vrd[pwl] = [ 0 0 0.25n 0 0.35n $&supply 10n $&supply ]
 save v(setb) v(rstb)
-while step < 8
+while step < 7
   let try = (low + high)/2
-  let level_high = array + min(try, 0)
-  let level_low = array - max(try, 0)
+  let top = top1
+  if try lt 0
+    let top = top0
+  end
+  let level_high = top + min(try, 0)
+  let level_low = top - max(try, 0)
   alter vhi dc = $&level_high
   alter vlo dc = $&level_low
-  tran 20p 2.1n
-  meas tran vset   find v(setb) at=2.0n
-  meas tran vreset find v(rstb) at=2.0n
+  tran 20p $&stop 0 100p
+  let last = length(time) - 1
+  if time[last] lt stop - 1p
+    let whole = 0
+  end
+  let vset = v(setb)[last]
+  let vreset = v(rstb)[last]
   if vset lt vreset
     let high = try
   else
@@ -205,14 +242,26 @@ while step < 8
   end
   let step = step + 1
 end
+rusage time totiter
+
+* figures
 let offset = 1000*(low + high)/2
+let inside = (low gt -span) & (high lt span)
+let found = inside & whole
 let split = min($read1_mv, -$read0_mv)
 let margin = min($read1_mv - offset, offset - $read0_mv)
-
+let high0_mv = 1000*top0
+let high1_mv = 1000*top1
 echo "t_sae_ns = $t_sae_ns"
 echo "split_mv = $&split"
-echo "offset_mv = $&offset"
-echo "margin_mv = $&margin"
+echo "high0_mv = $&high0_mv"
+echo "high1_mv = $&high1_mv"
+if found
+  echo "offset_mv = $&offset"
+  echo "margin_mv = $&margin"
+else
+  echo "column: a search run stopped early or the offset lies outside the search range"
+end
 echo "column_ok = $column_ok"
 .endc
 

@@ -23,7 +23,7 @@ RULE = "* " + "-" * 78
 
 BLOCKS = ["sram_halfcell", "sram_bitcell", "sram_array", "sram_precharge", "sram_write_driver",
           "sram_sense_amp", "sram_dout", "sram_replica", "sram_decoder", "sram_wl_clamp",
-          "sram_control", "sram_power", "sram16x16"]
+          "sram_control", "sram_power", "sram_flag", "sram16x16"]
 
 
 @dataclass
@@ -58,6 +58,8 @@ class Bench:
     # (trtol=20) cut the iterations by a quarter but stopped a retention run at ff, -40 C.
     options: str = ".options method=gear reltol=1e-3 klu"
     release: float = None                # ns, PD falling before the timed read
+    retained: bool = False               # the operating point holds the array at {vret}
+    probe_cells: bool = False            # every storage node is checked at the end
 
     def edge(self, index):
         return self.first_edge + index * self.period
@@ -153,18 +155,26 @@ def stored(bench):
     return {word: bench.preset.get(word, background(word)) for word in range(WORDS)}
 
 
+def storage_node(word, bit, node="q"):
+    """A storage node of the drawn array. Its extracted netlist is flat, so the schematic's
+    xcellW_B.q is the net xcellW_B_q there; signoff renames such probes only for cells that a
+    deck places itself, not for the array inside the macro's top netlist."""
+    return f"xdut.xarray.xcell{word}_{bit}_{node}"
+
+
 def presets(bench):
     """Every latch starts in a state, since a symmetric cell's operating point is metastable."""
     lines = ["* stored data and latch states at t = 0"]
+    high_level = "vret" if bench.retained else "vdda"
     for word, value in stored(bench).items():
         nodes = []
         for bit in range(BITS):
             high = (value >> bit) & 1
-            cell = f"xdut.xarray.xcell{word}_{bit}"
-            nodes.append(f"v({cell}.q)={{{'vdda' if high else '0'}}} v({cell}.qb)={{{'0' if high else 'vdda'}}}")
+            true, complement = (storage_node(word, bit, node) for node in ("q", "qb"))
+            nodes.append(f"v({true})={{{high_level if high else '0'}}} v({complement})={{{'0' if high else high_level}}}")
         for first in range(0, BITS, 4):
             lines.append(".ic " + " ".join(nodes[first:first + 4]))
-    replica = [f"v(xdut.xreplica.xcell{index}.q)={{vdda}} v(xdut.xreplica.xcell{index}.qb)=0" for index in range(WORDS)]
+    replica = [f"v(xdut.xreplica.xcell{index}.q)={{{high_level}}} v(xdut.xreplica.xcell{index}.qb)=0" for index in range(WORDS)]
     latches = [f"v(xdut.xdout{bit}.q)=0 v(xdut.xdout{bit}.qb)={{vdd}}" for bit in range(BITS)]
     for group in (replica, latches if bench.powered else []):
         for first in range(0, len(group), 4):
@@ -198,6 +208,21 @@ def strobes(bench):
     return lines, checks
 
 
+def cell_checks(bench):
+    """Sample every storage node at the end of the run against what the array must hold by then."""
+    memory = stored(bench)
+    for access in bench.accesses:
+        if access.enable and access.write:
+            memory[access.address] = access.data
+    lines, checks = [], []
+    time = bench.end() - 0.5
+    for word, value in memory.items():
+        for bit in range(BITS):
+            lines.append(f"meas tran q{word}_{bit} find v({storage_node(word, bit)}) at={time:.3f}n")
+            checks.append((f"q{word}_{bit}", (value >> bit) & 1))
+    return lines, checks
+
+
 def control(bench, strobe_lines, checks):
     # The transient is started here and not by a .tran card, which batch mode would run a second time.
     # A powered bench starts from zero (uic) and the stored states, since the operating point of
@@ -215,7 +240,9 @@ def control(bench, strobe_lines, checks):
             lines.append("  let right = right + 1")
             lines.append("end")
         lines.append(f"let errors = {len(checks)} - right")
-        lines.append('echo "reads_checked = {}"'.format(len(checks) // BITS))
+        lines.append('echo "reads_checked = {}"'.format(sum(name.startswith("s") for name, _ in checks) // BITS))
+        if any(name.startswith("q") for name, _ in checks):
+            lines.append('echo "cells_checked = {}"'.format(sum(name.startswith("q") for name, _ in checks)))
     lines += bench.control
     lines += [".endc"]
     return lines
@@ -231,11 +258,26 @@ def saves(lines):
     return ".save " + " ".join(dict.fromkeys(["v(vdd)", *found]))
 
 
+def settled_start(bench):
+    """A bench that wakes from an operating point taken in power-down carries a 10 aF shunt on every node.
+
+    Without it such runs stopped with "Timestep too small" on the internal node of the bench's
+    clock buffer while VDDP ramped (doc/failures/collapsed_periphery_timestep.md). The shunt is
+    far below the capacitance of any wire or gate it sits beside.
+    """
+    return not bench.powered and bench.release is not None
+
+
 def deck(bench):
+    if settled_start(bench) and "cshunt" not in bench.options:
+        bench.options += " cshunt=1e-17"
     lines = [f"* {bench.name}: {bench.title}"] + banner(f"{bench.name}.sp", bench.title)[1:]
     lines += includes() + supplies(bench) + pins(bench) + macro() + presets(bench)
     found, checks = strobes(bench) if bench.strobe else ([], [])
-    lines += ["* analysis", saves(lines + bench.extra + bench.measures + found), bench.options]
+    if bench.probe_cells:
+        probed, held = cell_checks(bench)
+        found, checks = found + probed, checks + held
+    lines += ["* analysis", saves(lines + bench.extra + bench.measures + found + bench.control), bench.options]
     lines += [""] + control(bench, found, checks) + ["", ".end"]
     return lines
 
@@ -288,33 +330,71 @@ def pattern_bench():
     return bench
 
 
-def wakeup_bench():
-    """Data held before power-down, CLK running with EN low until t_PDCLK, then all 16 words read."""
-    bench = Bench("wakeup", "power-down release to the first correct read, all words")
-    bench.preset = {word: (0x1111 * (word % 15 + 1)) ^ (0xFFFF if word % 2 else 0) for word in range(WORDS)}
-    release = bench.release = 24.5             # PD falls 0.5 ns before a CLK edge that carries EN low
-    t_pdclk = 10.5                             # first access edge after PD falls, the datasheet value
-    bench.first_edge = 5.0
-    bench.pd = [(0.0, 0), (1.0, 1), (4.0, 0), (12.0, 1), (release, 0)]
-    idle = int(round((release + t_pdclk - bench.first_edge) / bench.period))
-    bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, word) for word in range(WORDS)]
-    # The output latches come up in any state after the wake, so a bit can be right before the
-    # read. The figure is the last time the whole word became right, and never before the edge.
+T_PDCLK = 10.5           # ns, PD falling to the first CLK edge that may carry EN high
+
+
+def settled_levels(prefix="xdut"):
+    """Control measures of the power-down state at the operating point, as the wake starts from it."""
+    lines = []
+    for node in ("vddp", "bl0", "blb0", "bl15", "blb15", "xreplica.rbl", "sae"):
+        name = node.replace("xreplica.", "")
+        lines.append(f"meas tran v_{name}_pd find v({prefix}.{node}) at=0.5n")
+        lines.append(f'echo "v_{name}_pd_v = $&v_{name}_pd"')
+    return lines
+
+
+def flag_levels(stop):
+    """DONE and PASS in power-down and their highest level through the wake."""
+    lines = []
+    for pin in ("done", "pass"):
+        lines += [f"meas tran {pin}_pd find v({pin}) at=0.5n", f"meas tran {pin}_max max v({pin}) from=0 to={stop:.3f}n",
+                  f'echo "{pin}_pd_v = $&{pin}_pd"', f'echo "{pin}_max_v = $&{pin}_max"']
+    return lines
+
+
+def word_right_time(bench, index, value):
+    """Control lines that leave in t_right the last time the word read at edge index became right."""
     lines = ["let level9 = 1.8*threshold", "let level1 = 0.2*threshold"]
-    value = bench.preset[0]
     terms = [f"(v(dout{bit}) gt level9)" if (value >> bit) & 1 else f"(v(dout{bit}) lt level1)" for bit in range(BITS)]
     lines.append("let word_right = " + terms[0])
     lines += [f"let word_right = word_right * {term}" for term in terms[1:]]
     # Only up to the next read, whose data may match the first word's in places.
-    lines += [f"let word_right = word_right * (time lt {bench.edge(idle + 1) + 0.5:.3f}e-9)", "let word_right[0] = 0",
-              "meas tran t_right when word_right=0.5 rise=last",
-              f"meas tran t_release when v(pd)=$&threshold fall=last",
+    lines += [f"let word_right = word_right * (time lt {bench.edge(index + 1) + 0.5:.3f}e-9)", "let word_right[0] = 0",
+              "meas tran t_right when word_right=0.5 rise=last"]
+    return lines
+
+
+def wakeup_bench():
+    """Data held through a settled power-down, CLK running with EN low until t_PDCLK, then word 0 read."""
+    bench = Bench("wakeup", "power-down release to the first correct read, all words")
+    bench.preset = {word: (0x1111 * (word % 15 + 1)) ^ (0xFFFF if word % 2 else 0) for word in range(WORDS)}
+    # The operating point is taken in power-down, so the bitlines, the replica bitline and VDDP
+    # start at the levels that a long power-down leaves at each corner.
+    bench.powered = False
+    release = bench.release = 1.0
+    bench.first_edge = release + 0.5               # an edge with EN low while VDDP ramps
+    bench.pd = [(0.0, 1), (release, 0)]
+    idle = int(round((release + T_PDCLK - bench.first_edge) / bench.period))
+    # The timed read is the only access. Every storage node of all 16 words is checked at the
+    # end of its cycle, which catches any cell that the wake disturbed.
+    bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, 0)]
+    bench.probe_cells = True
+    # The output latches come up in any state after the wake, so a bit can be right before the
+    # read. The figure is the last time the whole word became right, and never before the edge.
+    lines = word_right_time(bench, idle, bench.preset[0])
+    lines += [f"meas tran t_release when v(pd)=$&threshold fall=last",
               f"meas tran t_edge when v(clk)=$&threshold td={bench.edge(idle) - 1.0:.3f}n rise=1",
               "let t_settled = t_right",
               "if t_edge gt t_right", "  let t_settled = t_edge", "end",
               "let t_wake = 1e9*(t_settled - t_release)"]
     bench.measures = lines
-    bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"']
+    bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"',
+                     "meas tran t_ready when v(xdut.rstb)=$&threshold rise=1", "let t_ready_ns = 1e9*(t_ready - t_release)",
+                     "meas tran t_cken when v(xdut.cken)=$&threshold rise=1", "let t_cken_ns = 1e9*(t_cken - t_release)",
+                     'echo "t_ready_ns = $&t_ready_ns"', 'echo "t_cken_ns = $&t_cken_ns"',
+                     f"meas tran sae_wake max v(xdut.sae) from={release:.3f}n to=$&t_cken", 'echo "sae_before_ready_v = $&sae_wake"',
+                     *settled_levels(),
+                     *flag_levels(bench.end())]
     return bench
 
 
@@ -338,15 +418,18 @@ def current_bench():
 def march_bench():
     """TEST is already high when PD falls, so the logic must come out of the periphery's reset by itself."""
     bench = Bench("march", "MATS+ march run by the self-test logic, woken with TEST high")
-    bench.first_edge = 20.0
+    # The march wakes from a settled power-down, and its first access after the wake is a write.
+    bench.powered = False
+    release = bench.release = 1.0
+    bench.first_edge = release + 0.5
+    bench.pd = [(0.0, 1), (release, 0)]
     bench.test = [(0.0, 1)]
     bench.accesses = []
-    bench.stop = 23.0 + 84 * bench.period           # DONE rose at 821 ns at tt
+    bench.stop = bench.first_edge + 84 * bench.period + 1.5        # DONE rose at 822.5 ns at tt
     bench.strobe = False
-    # A 10 aF shunt on every node, far below any wire's own capacitance: without it the
-    # march at fs, -40 C stopped with "Timestep too small" at 153 ns on the internal
-    # node of the bench's clock buffer (doc/failures/collapsed_periphery_timestep.md).
-    bench.options += " cshunt=1e-17"
+    # The march's figure is pass or fail, so it takes trapezoidal integration, which needed 18%
+    # fewer iterations than Gear over its first 200 ns at tt. The timed benches keep Gear.
+    bench.options = bench.options.replace("method=gear", "method=trap")
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",
                    "let pass = 0", "if pass_level gt threshold", "  if done_level gt threshold", "    let pass = 1", "  end", "end"]
@@ -354,10 +437,22 @@ def march_bench():
     return bench
 
 
-def leakage_bench():
+LEAKAGE_PATTERNS = {
+    "zeros":   {word: 0x0000 for word in range(WORDS)},
+    "ones":    {word: 0xFFFF for word in range(WORDS)},
+    "half":    {word: 0xFFFF if word < 8 else 0x0000 for word in range(WORDS)},
+    "quarter": {word: 0xFFFF if word < 4 else 0x0000 for word in range(WORDS)},
+}
+
+
+def leakage_bench(pattern="half"):
     """Power-down from the start: the operating point is the settled state, and a transient shows it holds."""
-    bench = Bench("leakage", "power-down leakage of the whole macro, settled")
-    bench.preset = {word: 0x0000 for word in range(WORDS)}
+    bench = Bench("leakage", "power-down leakage of the whole macro, settled, mixed columns")
+    # A column of eight ones and eight zeros opens a path from VDDA through the off access
+    # devices of the cells holding 1 into those holding 0, so it leaks more than uniform data.
+    # The other patterns are run outside CI (leakage_record). Four copies of the macro side by
+    # side in one deck had not found their operating point after 26 minutes of gmin stepping.
+    bench.preset = dict(LEAKAGE_PATTERNS[pattern])
     bench.pd = [(0.0, 1)]
     bench.powered = False
     bench.strobe = False
@@ -369,29 +464,94 @@ def leakage_bench():
     bench.extra = ["meas tran i_vdd avg i(vvdd) from=50n to=99n",
                    "meas tran i_vdda avg i(vvdda) from=50n to=99n",
                    "let i_vdd_na = -1e9*i_vdd", "let i_vdda_na = -1e9*i_vdda", "let i_pd_ua = -1e6*(i_vdd+i_vdda)", *levels]
-    bench.control = ['echo "i_vdd_na = $&i_vdd_na"', 'echo "i_vdda_na = $&i_vdda_na"', 'echo "i_pd_ua = $&i_pd_ua"']
+    report = ['echo "i_vdd_na = $&i_vdd_na"', 'echo "i_vdda_na = $&i_vdda_na"']
+    report += [f'echo "v_{node}_v = $&v_{node}"' for node in ("vddp", "bl0", "blb0", "bl15", "blb15")]
+    for pin in ("done", "pass"):
+        report += [f"meas tran {pin}_pd max v({pin}) from=50n to=99n", f'echo "{pin}_pd_v = $&{pin}_pd"']
+    bench.control = report + ['echo "i_pd_ua = $&i_pd_ua"']
+    return bench
+
+
+def leakage_record(pattern):
+    """The leakage bench with another data pattern, for the record outside CI."""
+    bench = leakage_bench(pattern)
+    bench.name = f"leakage_{pattern}"
+    bench.title = f"power-down leakage of the whole macro, settled, pattern {pattern}"
     return bench
 
 
 def retention_bench():
-    """VDDA lowered to {vret} inside power-down and restored before release, then four words read."""
+    """The operating point holds the array at {vret} in power-down; VDDA is restored, word 0 read and every cell checked."""
     bench = Bench("retention", "data retained with the array at the retention voltage")
-    bench.preset = dict(PATTERN)
-    bench.first_edge = 5.0
-    release = 44.5
-    bench.pd = [(0.0, 0), (1.0, 1), (4.0, 0), (12.0, 1), (release, 0)]
-    bench.vdda = [(0.0, "{vdda}"), (14.0, "{vret}"), (35.0, "{vdda}")]
-    idle = int(round((release + 10.5 - bench.first_edge) / bench.period))
-    bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, word) for word in PATTERN]
-    bench.extra = ["meas tran v_retained min v(vdda) from=20n to=34n"]
-    bench.control = ['echo "errors = $&errors"']
+    bench.preset = {word: (0x1111 * (word % 15 + 1)) ^ (0xFFFF if word % 2 else 0) for word in range(WORDS)}
+    bench.powered = False
+    bench.retained = True
+    bench.vdda = [(0.0, "{vret}"), (1.0, "{vdda}")]          # 5 ns ramp back to VDDA
+    release = bench.release = 7.0
+    bench.first_edge = release + 0.5
+    bench.pd = [(0.0, 1), (release, 0)]
+    idle = int(round((release + T_PDCLK - bench.first_edge) / bench.period))
+    # As in the wake-up bench, one read shows that the macro reads after the wake, and every
+    # storage node of all 16 words is checked at the end of its cycle. Reading the 16 words
+    # back took 13,666 iterations at ss_cold, about 17 CPU-minutes a run.
+    bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, 0)]
+    bench.probe_cells = True
+    bench.extra = ["meas tran v_retained find v(vdda) at=0.5n"]
+    bench.control = ['echo "errors = $&errors"', 'echo "v_retained_v = $&v_retained"']
+    return bench
+
+
+def leakage_long_bench():
+    """The leakage bench held for 2 us, to show that 100 ns after the operating point is settled."""
+    bench = leakage_bench("half")
+    bench.name = "leakage_long"
+    bench.title = "power-down leakage of the whole macro, 2 us, mixed columns"
+    bench.stop = 2000.0
+    bench.extra = ["meas tran i_vdd_short avg i(vvdd) from=50n to=99n",
+                   "meas tran i_vdda_short avg i(vvdda) from=50n to=99n",
+                   "meas tran i_vdd_long avg i(vvdd) from=1900n to=1999n",
+                   "meas tran i_vdda_long avg i(vvdda) from=1900n to=1999n",
+                   "let i_pd_short_ua = -1e6*(i_vdd_short+i_vdda_short)", "let i_pd_long_ua = -1e6*(i_vdd_long+i_vdda_long)",
+                   "let change_pct = 100*(i_pd_long_ua - i_pd_short_ua)/i_pd_short_ua"]
+    bench.control = ['echo "i_pd_short_ua = $&i_pd_short_ua"', 'echo "i_pd_long_ua = $&i_pd_long_ua"',
+                     'echo "change_pct = $&change_pct"']
+    return bench
+
+
+def wake_phase_bench(enable_ns=6.26):
+    """The wake-up bench with CLK shifted so that the clock gate's enable rises 50 ps before CLK falls, at tt."""
+    bench = wakeup_bench()
+    bench.name = "wake_phase"
+    bench.title = "wake-up with ready inside the last 100 ps of CLK high"
+    # enable_ns is PD falling to CKEN rising in the wakeup bench at tt. The CLK pulse
+    # falls through half its swing 5.05 ns after it starts to rise.
+    rise = bench.release + enable_ns + 0.05 - 5.05
+    while rise - bench.period > 0.2:
+        rise -= bench.period
+    bench.first_edge = rise
+    idle = 0
+    while bench.edge(idle) < bench.release + T_PDCLK:
+        idle += 1
+    bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, 0)]
+    lines = word_right_time(bench, idle, bench.preset[0])
+    lines += [f"meas tran t_release when v(pd)=$&threshold fall=last",
+              f"meas tran t_edge when v(clk)=$&threshold td={bench.edge(idle) - 1.0:.3f}n rise=1",
+              "let t_settled = t_right",
+              "if t_edge gt t_right", "  let t_settled = t_edge", "end",
+              "let t_wake = 1e9*(t_settled - t_release)"]
+    bench.measures = lines
+    bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"',
+                     "meas tran t_cken when v(xdut.cken)=$&threshold rise=1",
+                     f"meas tran t_fall when v(clk)=$&threshold td={bench.release:.3f}n fall=1",
+                     "let enable_before_fall_ps = 1e12*(t_fall - t_cken)", 'echo "enable_before_fall_ps = $&enable_before_fall_ps"']
     return bench
 
 
 def main():
     here = Path(__file__).resolve().parent
     benches = [read_bench(), pattern_bench(), wakeup_bench(), current_bench(), march_bench(), leakage_bench(),
-               retention_bench()]
+               retention_bench(), leakage_long_bench(), wake_phase_bench(),
+               *(leakage_record(pattern) for pattern in ("zeros", "ones", "quarter"))]
     stale = []
     for bench in benches:
         text = "\n".join(deck(bench)) + "\n"

@@ -8,8 +8,10 @@ sram16x16 design review record
 The plan of the macro was reviewed before design work by reviewers who had no
 part in it and read only the specification, the plan and the locked limits.
 They worked concrete cases through it on paper and reported only faults that
-they could show. A second review of the plan added cases C1 to C3. Each case
-below names the test or run that covers it now, or the later part that will.
+they could show. A second review of the plan added cases C1 to C3, and a
+review of the first cut, which read its netlists, benches and pending list
+and re-ran single corners, added R12 to R19. Each case below names the test
+or run that covers it now, or the later part that will.
 
 2 Findings
 ==========
@@ -44,7 +46,11 @@ The table lists every finding with its severity and its fix.
        split at SAE came out at 550 to 700 mV, far above the planned 50 to
        70 mV, because the read current is 33 uA at ss_cold. A replica with
        half its stacks therefore widens the margin, and the planted fault
-       for this row must fire SAE early instead. It is still to come.
+       for this row must fire SAE early instead. No such fault is planted,
+       since a replica with half its stacks fails nothing. Once the array
+       was drawn, the replica's own wire loads were raised to the largest
+       extracted ones (doc/failures/replica_tracking.md), so SAE never fires
+       ahead of the slowest column.
    * - R3
      - The write margin and SNM benches print no figure for a sample that
        never flips, VDD for one that flips at once, and too high a mean when
@@ -63,24 +69,28 @@ The table lists every finding with its severity and its fix.
      - minor
      - The flow will constrain the self-test outputs with a minimum output
        delay (see C3 for its sign).
-     - bist_flow hold slack, not built yet; the march at ff, 1.32 V, -40 C
-       belongs to the crossings run, not built yet.
+     - bist_flow hold slack, not built yet. The march at ff, 1.32 V, -40 C
+       is a case of the crossings run (doc/crossings.md).
    * - R5
      - A wake-up bench with a short power-down never wakes from a collapsed
        periphery.
      - serious
      - An always-on NMOS discharges VDDP in power-down, so every wake starts
-       from 0 V. All 16 words are read back after the wake.
-     - wakeup at every corner and both temperature ends. The planted narrow
-       header is still to come.
+       from 0 V. All 16 words are checked after the wake.
+     - wakeup at every corner and both temperature ends checks every storage
+       node of all 16 words after the timed read. The planted header ten
+       times too narrow (tests/faults/header_narrow.patch) fails the
+       power_ready row of the short sram_power bench.
    * - R6
      - The leakage bench reads the header and the floating bitlines before
        they settle.
      - serious
      - The bench starts in power-down, so its operating point is the settled
-       state, runs 2 us of transient and prints VDD, VDDA, VDDP and bitline
-       levels apart, at 1 us and 2 us.
-     - leakage at ff_hot. The long transient outside CI is not run yet.
+       state. It then runs 100 ns of transient and averages the VDD and VDDA
+       currents from 50 to 99 ns, and prints VDDP and bitline levels at 99 ns.
+     - leakage at ff_hot. The 2 us transient of the worst pattern outside CI
+       (leakage_long, recorded in doc/crossings.md) checks that 100 ns is
+       settled.
    * - R7
      - Ready is asynchronous to CLK, so a runt clock or a random register
        state can start an access at wake. TEST released near an edge can skip
@@ -88,15 +98,18 @@ The table lists every finding with its severity and its fix.
      - serious
      - Ready releases the reset and then enables the kit's latch clock gate,
        transparent only while CLK is low. TEST passes two synchronising flops.
-     - wakeup runs CLK through power-down and wake with EN low. Ready placed
-       in the last 100 ps of CLK high, and TEST at ten phases in bist_sim,
-       are not run yet.
+     - wakeup runs CLK through the wake with EN low. The case with the clock
+       gate's enable rising 50 ps before CLK falls at tt is the wake_phase
+       bench, recorded in doc/crossings.md. TEST at ten phases in bist_sim
+       is not built yet.
    * - R8
      - The crossings of the ranges that no CI corner reaches are never
        simulated.
      - serious
-     - A recorded make target will run them outside CI.
-     - Not built yet, listed in signoff/pending.
+     - `make crossings` runs each block's shortest bench once at the
+       corners of crossings/sram16x16.toml, outside CI.
+     - doc/crossings.md, with the commit that each case ran on and every
+       case that failed.
    * - R9
      - Minimum cells plus the replica and the isolation gates exceed 1 uA of
        power-down leakage.
@@ -108,15 +121,89 @@ The table lists every finding with its severity and its fix.
      - The march and the whole CI run exceed the time budget.
      - blocker
      - Every whole-macro deck prints ngspice's iteration count, and the march
-       is held to 35,000 iterations. This is still open: the march took
-       62,540 to 79,203 iterations a corner, and the CI run 69 minutes.
+       is held to 35,000 iterations. The march bound is still not met (R19).
      - The iteration counts in each bench log, and the wall time that CI
-       prints.
+       prints; the budget table of the README.
    * - R11
      - The supply current line for registers, clock and control is short.
      - minor
      - The budget line was raised to 60 uA.
      - current prints the VDD and VDDA pin currents apart.
+   * - R12
+     - The wake-up bench woke from a 12 ns power-down that started from
+       uic, so the bitlines entered the wake near VDDA, and SAE rose with
+       VDDP and fired every sense amplifier on floating bitlines.
+     - minor
+     - The wake-up, retention and march benches take their operating point
+       in power-down, so bitlines, replica bitline and VDDP start at the
+       settled levels of each corner. SAE is held low by the replica's
+       enable gate until CKEN and while the precharge is on, and by CLAMP
+       while VDDP ramps (doc/failures/wake_sense_enable_glitch.md).
+     - wakeup at every corner and both ends prints the settled levels and
+       the highest SAE level before ready. The march, whose first access
+       after the wake is a write, starts from the same state.
+   * - R13
+     - The leakage row was taken with uniform data, while a column of eight
+       ones and eight zeros leaks more.
+     - major as evidence
+     - The leakage bench stores eight ones and eight zeros in every column,
+       the worst of the patterns tried. All zeros, all ones and four ones in
+       every column are run outside CI with the same deck, since four copies
+       of the macro in one deck found no operating point in 26 minutes.
+     - leakage at ff_hot; leakage_zeros, leakage_ones, leakage_quarter and
+       the 2 us leakage_long, recorded in doc/crossings.md.
+   * - R14
+     - The retention bench held VDDA at 0.7 V for 16 ns, without mismatch,
+       so it could not fail.
+     - major as evidence
+     - The operating point is taken with the array at 0.7 V in power-down,
+       so the cells start settled in the retention state. VDDA is then
+       restored, PD released, word 0 read at t_PDCLK and the storage node of
+       every cell of all 16 words checked at the end of that cycle. Reading
+       the 16 words back instead took 13,666 iterations at ss_cold, about
+       17 CPU-minutes a run, so the words are checked at their cells.
+       Mismatch is judged on one cell at 0.7 V with 30 samples.
+     - retention at ss_cold and ff_hot, both ends (stretch row); the
+       retention_snm row, 30 samples at every corner and both ends.
+   * - R15
+     - DONE and PASS came from the self-test logic on VDDP, so they floated
+       in power-down and while VDDP ramped.
+     - minor
+     - Each flag passes an output stage on VDD gated by ISO (sram_flag), as
+       DOUT does.
+     - leakage prints DONE and PASS in power-down; wakeup prints them in
+       power-down and their highest level through the wake.
+   * - R16
+     - The sense margin used an offset searched with both inputs near VDDA,
+       and column_ok gated nothing.
+     - minor
+     - The offset search runs at the common mode of the read, and column_ok
+       is a project row at every sample.
+     - column, 30 samples at every corner and both ends.
+   * - R17
+     - The access flag's delay chain also delays its falling edge, so edges
+       closer than about 6 to 7 ns at ss_cold can give a runt wordline, and
+       no minimum cycle was stated.
+     - minor
+     - The README states the minimum cycle, 10 ns, which every whole-macro
+       bench runs.
+     - march, pattern and read at 10 ns at every corner.
+   * - R18
+     - CLK to RWL takes 2.1 ns of the access at ss_cold, and extraction will
+       spend part of the margin.
+     - observation
+     - None required.
+     - read on the extracted array at every corner and both ends.
+   * - R19
+     - CI took 69 minutes on 8 cores and about 515 CPU-minutes, with more
+       benches still to come.
+     - blocker
+     - The wake-up bench checks the storage nodes after its one timed read
+       instead of reading 16 words, the benches that wake start in a settled
+       power-down with no entry sequence, the column bench's runs were
+       shortened, and the configurations run side by side. Looser solver
+       settings were tried and rejected (doc/failures/loose_tolerance.md).
+     - The budget table of the README, from the CI run.
    * - C1
      - CLK edges between ready and t_PDCLK, with EN left high, find the
        clock gate open and write a word.
@@ -124,8 +211,9 @@ The table lists every finding with its severity and its fix.
      - EN must be low at every CLK edge from PD rising until t_PDCLK. The
        latch clock gate keeps a ready edge that meets CLK high from passing a
        runt pulse.
-     - wakeup runs CLK freely through power-down and wake with EN low at
-       every edge before t_PDCLK, and reads all 16 words after.
+     - wakeup runs CLK through the wake with EN low at every edge before
+       t_PDCLK, and checks every storage node of all 16 words after the
+       timed read.
    * - C2
      - Waking from power-down with TEST high leaves the self-test logic
        without a reset, so DONE and PASS can come up high.

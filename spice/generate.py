@@ -16,10 +16,6 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 
-# Estimated wire loads, replaced by extraction once the array is drawn
-BITLINE_FF = 5.0      # 16 cells of Metal2 at about 2.6 um a cell
-WORDLINE_FF = 6.0     # 16 cells of Metal3 at about 3.4 um a cell
-
 RULE = "* " + "-" * 78
 
 
@@ -45,14 +41,6 @@ def array():
     lines = banner("sram_array.sp", "16 by 16 array of 10T bitcells")
     ports = f"{bus('BL', BITS)} {bus('BLB', BITS)} {bus('WWL', WORDS)} {bus('RWL', WORDS)} VDDA VSS"
     lines += wrap(".subckt sram_array", ports)
-    lines += ["", "* bitline wire loads"]
-    for bit in range(BITS):
-        lines.append(f"xcbl{bit:<2d}  BL{bit:<2d}  VSS cparasitic c={BITLINE_FF:g}f")
-        lines.append(f"xcblb{bit:<2d} BLB{bit:<2d} VSS cparasitic c={BITLINE_FF:g}f")
-    lines += ["", "* wordline wire loads"]
-    for word in range(WORDS):
-        lines.append(f"xcwwl{word:<2d} WWL{word:<2d} VSS cparasitic c={WORDLINE_FF:g}f")
-        lines.append(f"xcrwl{word:<2d} RWL{word:<2d} VSS cparasitic c={WORDLINE_FF:g}f")
     for word in range(WORDS):
         lines += ["", f"* word {word}"]
         for bit in range(BITS):
@@ -78,7 +66,9 @@ def top():
     lines += ["", "* power-down control, always on"]
     lines += ["xpower PD pchoff VDDP pchb clamp iso rstb cken VDD VSS sram_power"]
     lines += ["", "* self-test logic and port multiplexer"]
-    lines += wrap("xbist", f"CLK TEST rstb EN WE {bus('ADDR', 4)} {bus('DIN', BITS)} {bus('DOUT', BITS)} {core_in} DONE PASS VDDP VSS sram_bist")
+    lines += wrap("xbist", f"CLK TEST rstb EN WE {bus('ADDR', 4)} {bus('DIN', BITS)} {bus('DOUT', BITS)} {core_in} done_core pass_core VDDP VSS sram_bist")
+    lines += ["", "* self-test flags, isolated on VDD"]
+    lines += ["xflagdone done_core iso DONE VDDP VDD VSS sram_flag", "xflagpass pass_core iso PASS VDDP VDD VSS sram_flag"]
     lines += ["", "* input registers and phases"]
     lines += wrap("xcontrol", f"CLK {core_in} rstb cken {bus('a', 4)} {bus('d', BITS)} rdp wrp pchoff VDDP VSS sram_control")
     lines += ["", "* rows"]
@@ -86,7 +76,7 @@ def top():
     lines += wrap("xclamp", f"{bus('rwl', WORDS)} {bus('wwl', WORDS)} rwlr clamp VSS sram_wl_clamp")
     lines += wrap("xarray", f"{bus('bl', BITS)} {bus('blb', BITS)} {bus('wwl', WORDS)} {bus('rwl', WORDS)} VDDA VSS sram_array")
     lines += ["", "* replica timing"]
-    lines += ["xreplica rwlr pchb sae VDDA VDDP VSS sram_replica"]
+    lines += ["xreplica rwlr pchb cken clamp sae VDDA VDDP VSS sram_replica"]
     for bit in range(BITS):
         lines += ["", f"* column {bit}"]
         lines.append(f"xprecharge{bit} bl{bit} blb{bit} pchb VDDA sram_precharge")

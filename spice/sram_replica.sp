@@ -2,7 +2,7 @@
 * sram_replica.sp: replica bitline timing the sense enable
 * ------------------------------------------------------------------------------
 
-.subckt sram_replica RWLR PCHB SAE VDDA VDDP VSS
+.subckt sram_replica RWLR PCHB CKEN CLAMP SAE VDDA VDDP VSS
 
 * replica bitline load
 * The cells hold random data with both wordlines low, so they only load rbl.
@@ -23,7 +23,7 @@ xcell12  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
 xcell13  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
 xcell14  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
 xcell15  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xwire  rbl  VSS  cparasitic c=5f
+xwire  rbl  VSS  cparasitic c=15f                      $ drawn bitline beside a strap, 14.7 fF extracted
 xdwd   rbl  VSS  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u   $ stands in for the write driver drain
 xdsa   VDDP rbl  dtail VSS sg13_lv_nmos w=6.00u l=0.13u   $ sense amplifier input, source left floating as its tail
 
@@ -42,15 +42,29 @@ xrd2   rs2  VDDA VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
 * row wordline load
 * RWLR carries the load of a row, so its driver edge matches a row's RWL.
 xrow   VSS  RWLR VSS  VSS  sg13_lv_nmos w=9.00u l=0.13u ng=30   $ the other 30 read gates of a row
-xrwire RWLR VSS  cparasitic c=6f
+xrwire RWLR VSS  cparasitic c=23f                      $ drawn inner wordline, 23.3 fF extracted
 
-* detector and enable driver
+* detector
 xpdt   det  rbl  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u   $ trips near VDDP/2
 xndt   det  rbl  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
-xpb    sab  det  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE edge is not timed
-xnb    sab  det  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u   $ fan-out 5 into the driver
+
+* enable gate
+* SAE is held low while the precharge is on, and from power-down until the
+* clock gate opens after a wake. In power-down rbl floats near 0 V, so the
+* detector alone would raise SAE with VDDP and fire every sense amplifier on
+* floating bitlines. While VDDP ramps, sab starts at 0 V, so CLAMP from the
+* always-on part holds SAE as well.
+xpb1   sab  det  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u   $ falling SAE edge is not timed
+xpb2   sab  PCHB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u   $ as above
+xpb3   sab  CKEN VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u   $ as above
+xnb1   sab  det  nb1  VSS  sg13_lv_nmos w=6.00u l=0.13u   $ three in series as strong as one of 2 um
+xnb2   nb1  PCHB nb2  VSS  sg13_lv_nmos w=6.00u l=0.13u   $ as above
+xnb3   nb2  CKEN VSS  VSS  sg13_lv_nmos w=6.00u l=0.13u   $ as above
+
+* enable driver
 xpd    SAE  sab  VDDP VDDP sg13_lv_pmos w=10.0u l=0.13u   $ 16 sense amplifiers and the wire
 xnd    SAE  sab  VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u   $ resets SAE during precharge
+xnh    SAE  CLAMP VSS VSS  sg13_lv_nmos w=1.00u l=0.13u   $ holds SAE at 0 V while VDDP ramps, gate on VDD
 xswire SAE  VSS  cparasitic c=15f
 
 .ends sram_replica

@@ -180,3 +180,63 @@ def test_wake_time_ignores_later_reads(tmp_path):
                *bench.measures, 'echo "t_wake_ns = $&t_wake"', ".endc"]
     text = run_ngspice(tmp_path, lines + control)
     assert value(text, "t_wake_ns") == pytest.approx(settle + 0.09 - bench.release - 0.05, abs=0.03)
+
+
+# ------------------------------------------------------------------------------
+# Storage nodes after a wake
+# ------------------------------------------------------------------------------
+
+def cell_bench(preset):
+    bench = generate.Bench("cells", "cells", period=10.0, first_edge=0.0, stop=12.0)
+    bench.preset = preset
+    bench.strobe = False
+    bench.probe_cells = True
+    bench.control = ['echo "errors = $&errors"']
+    return bench
+
+
+def cell_sources(bench, flipped=(), missing=()):
+    """A source on every storage node at the level the bench expects, but for the flipped and missing cells."""
+    lines = ["vvdd vdd 0 1.2"]
+    for word, value in generate.stored(bench).items():
+        for bit in range(generate.BITS):
+            if (word, bit) in missing:
+                continue
+            high = (value >> bit) & 1
+            if (word, bit) in flipped:
+                high = 1 - high
+            node = generate.storage_node(word, bit)
+            lines += [f"vq{word}_{bit} {node} 0 {1.2 if high else 0.0}", f"rq{word}_{bit} {node} 0 1k"]
+    return lines
+
+
+def cell_control(bench):
+    probed, held = generate.cell_checks(bench)
+    lines = generate.control(bench, probed, held)
+    return lines[:2] + ["tran 0.1n 12n"] + lines[4:]
+
+
+@pytest.mark.parametrize("flipped", [(), ((0, 0),), ((15, 15), (7, 3)), ((3, 9), (12, 0), (9, 15))])
+def test_every_flipped_cell_is_counted(tmp_path, flipped):
+    bench = cell_bench({3: 0x5A3C, 12: 0xA5C3})
+    text = run_ngspice(tmp_path, cell_sources(bench, flipped) + cell_control(bench))
+    assert value(text, "errors") == len(flipped)
+    assert value(text, "cells_checked") == 256
+
+
+def test_a_cell_written_in_the_run_is_expected_at_its_new_value(tmp_path):
+    bench = cell_bench({5: 0x0000})
+    bench.accesses = [generate.Access(True, True, 5, 0xFFFF)]
+    before = generate.stored(bench)[5]
+    lines = cell_sources(bench, flipped=[(5, bit) for bit in range(generate.BITS)])
+    text = run_ngspice(tmp_path, lines + cell_control(bench))
+    assert before == 0x0000 and value(text, "errors") == 0
+
+
+def test_cells_not_sampled_are_errors(tmp_path):
+    # The run stops before the sampling time, so no cell may count as right.
+    bench = cell_bench({})
+    lines = cell_control(bench)
+    lines = [line.replace("tran 0.1n 12n", "tran 0.1n 6n") for line in lines]
+    text = run_ngspice(tmp_path, cell_sources(bench) + lines)
+    assert value(text, "errors") == 256

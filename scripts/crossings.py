@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# crossings.py: runs the corner crossings outside CI and records them
+# ------------------------------------------------------------------------------
+"""Runs each case of CASES with `signoff sim` and writes doc/crossings.md.
+
+Usage: python3 scripts/crossings.py [--jobs N] [--only BENCH[,BENCH]] [--list]
+
+Each case is one bench at one corner of crossings/sram16x16.toml (or of the
+array's configuration), at that corner's own temperature. The record keeps
+the table that signoff leaves in each run folder, and a case that did not run
+is recorded as such with the end of its log.
+"""
+
+import argparse
+import concurrent.futures
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "crossings"
+RECORD = ROOT / "doc" / "crossings.md"
+
+MACRO = "crossings/sram16x16.toml"
+RECORDS = {"leakage_long", "wake_phase", "leakage_zeros", "leakage_ones", "leakage_quarter"}        # benches with no row, whose printed figures are kept
+
+TEMPERATURE = {"ff_lowv_hot": 85, "ff_wcs_hot": 85, "ss_bcs_cold": -40, "sf_cold": -40, "fs_hot": 85,
+               "ss_hot": 85, "ff_cold": -40, "tt_cold": -40, "tt_hot": 85, "tt": 25, "ff_hot": 85}
+
+# (bench, corner, samples, why)
+CASES = [
+    # fast and hot at low supply, every block's shortest bench
+    ("read",          "ff_lowv_hot", None, "fast and hot at low supply"),
+    ("pattern",       "ff_lowv_hot", None, "fast and hot at low supply"),
+    ("wakeup",        "ff_lowv_hot", None, "fast and hot at low supply"),
+    ("power",         "ff_lowv_hot", None, "fast and hot at low supply"),
+    ("column",        "ff_lowv_hot", 30,   "fast and hot at low supply"),
+    ("sa_offset",     "ff_lowv_hot", 30,   "fast and hot at low supply"),
+    ("hold_snm",      "ff_lowv_hot", 30,   "fast and hot at low supply"),
+    ("write_margin",  "ff_lowv_hot", 30,   "fast and hot at low supply"),
+    ("retention_snm", "ff_lowv_hot", 30,   "fast and hot at low supply"),
+
+    # passives against transistors
+    ("read",          "ff_wcs_hot",  None, "fast devices with slow wires"),
+    ("column",        "ff_wcs_hot",  30,   "fast devices with slow wires"),
+    ("read",          "ss_bcs_cold", None, "slow devices with fast wires"),
+    ("column",        "ss_bcs_cold", 30,   "slow devices with fast wires"),
+
+    # skewed and slow corners at the temperature CI leaves out
+    ("read",          "sf_cold",     None, "sf at -40 C"),
+    ("read",          "fs_hot",      None, "fs at 85 C"),
+    ("read",          "ss_hot",      None, "ss at 85 C"),
+    ("sa_offset",     "sf_cold",     30,   "sf at -40 C"),
+    ("sa_offset",     "fs_hot",      30,   "fs at 85 C"),
+    ("sa_offset",     "ss_hot",      30,   "ss at 85 C"),
+
+    # self-test handoff into the core's registers
+    ("march",         "ff_cold",     None, "fast, high supply and cold"),
+
+    # rows that CI runs at their corner's own temperature, at the other end
+    ("pattern",       "tt_cold",     None, "other temperature end"),
+    ("pattern",       "tt_hot",      None, "other temperature end"),
+    ("pattern",       "ss_hot",      None, "other temperature end"),
+    ("pattern",       "ff_cold",     None, "other temperature end"),
+    ("pattern",       "sf_cold",     None, "other temperature end"),
+    ("pattern",       "fs_hot",      None, "other temperature end"),
+    ("current",       "tt_cold",     None, "other temperature end"),
+    ("current",       "tt_hot",      None, "other temperature end"),
+    ("leakage",       "ff_cold",     None, "other temperature end"),
+    ("march",         "ss_hot",      None, "other temperature end"),
+    ("march",         "sf_cold",     None, "other temperature end"),
+    ("march",         "fs_hot",      None, "other temperature end"),
+    ("march",         "tt_cold",     None, "other temperature end"),
+
+    # records of single cases
+    ("leakage_long",  "ff_hot",      None, "2 us of settled power-down against the 100 ns of CI"),
+    ("wake_phase",    "tt",          None, "clock gate enable inside the last 100 ps of CLK high"),
+    ("leakage_zeros",   "ff_hot",    None, "uniform columns of zeros against the mixed columns of CI"),
+    ("leakage_ones",    "ff_hot",    None, "uniform columns of ones against the mixed columns of CI"),
+    ("leakage_quarter", "ff_hot",    None, "four ones in every column against the eight of CI"),
+]
+
+
+def folder(bench, corner):
+    return OUT / f"{bench}-{corner}"
+
+
+def run(case):
+    bench, corner, samples, _ = case
+    out = folder(bench, corner)
+    command = ["signoff", "sim", MACRO, bench, "--corner", corner, "--at", f"temp={TEMPERATURE[corner]}",
+               "-j", "1", "--out", str(out.relative_to(ROOT))]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(done.stdout + done.stderr)
+    (out / "exit_code").write_text(f"{done.returncode}\n")
+    return case, done.returncode
+
+
+def recorded(case):
+    """The exit code that an earlier run of this case left, or None where it never ran."""
+    path = folder(case[0], case[1]) / "exit_code"
+    return int(path.read_text()) if path.exists() else None
+
+
+def outcome(case, code):
+    """The rows of signoff's own table for this case, or the reason that there are none."""
+    bench, corner, _, _ = case
+    out = folder(bench, corner)
+    table = out / "spec" / "table.md"
+    rows = []
+    if table.exists():
+        rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
+    if code == 0 and (rows or case[0] in RECORDS):
+        return rows, ""
+    tail = (out / "sim.log").read_text().strip().splitlines()[-3:] if (out / "sim.log").exists() else []
+    return rows, f"signoff sim exited {code}" + (": " + " / ".join(tail) if tail else "")
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    name = head.stdout.strip() or "unknown"
+    return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def write_record(revision):
+    lines = ["# Corner crossings", "",
+             "Generated by scripts/crossings.py (`make crossings`); edit the script, not this file.", "",
+             f"Each case below ran once with `signoff sim` on commit {revision}, at the",
+             "corner's own temperature, with the corners of crossings/sram16x16.toml. The",
+             "rows are the table that signoff left in the run folder (build/crossings/).",
+             "A case that did not run is recorded with the end of its log.", ""]
+    for case in CASES:
+        bench, corner, samples, why = case
+        code = recorded(case)
+        if code is None:
+            rows, problem = [], "not run"
+        else:
+            rows, problem = outcome(case, code)
+        sampled = f", {samples} samples" if samples else ""
+        lines += [f"## {bench} at {corner} ({why}{sampled})", ""]
+        if rows:
+            lines += ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+            lines += rows
+            lines.append("")
+        if bench in RECORDS and code is not None:
+            log = folder(bench, corner) / "sim.log"
+            printed = [line for line in log.read_text().splitlines() if line.startswith(f"{bench} ")] if log.exists() else []
+            lines += ["```", *printed, "```", ""]
+        if problem:
+            lines += [f"Not complete ({problem}).", ""]
+    RECORD.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--only", default="")
+    parser.add_argument("--list", action="store_true")
+    args = parser.parse_args()
+    cases = [case for case in CASES if not args.only or case[0] in args.only.split(",")]
+    if args.list:
+        for case in cases:
+            print(*case[:2])
+        return 0
+    revision = commit()
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(run, cases))
+    write_record(revision)
+    failed = [case for case, code in results if code != 0]
+    for case in failed:
+        print(f"crossing did not pass: {case[0]} at {case[1]}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,10 +13,15 @@ replica column times the sense amplifiers.
 
 The periphery runs from VDDP, which an on-macro PMOS header switches from VDD.
 In power-down the header is off, VDDP is discharged to 0 V, the array stays on
-VDDA, every wordline is clamped low, the precharge gates are held off and
-DOUT is forced low, all from a small always-on part on VDD. A MATS+ self-test,
-the only logic of the macro, runs while TEST is high and reports on DONE and
-PASS.
+VDDA, every wordline is clamped low, the precharge gates are held off, SAE is
+held low, and DOUT, DONE and PASS are forced low, all from a small always-on
+part on VDD. A MATS+ self-test, the only logic of the macro, runs while TEST
+is high and reports on DONE and PASS.
+
+The bitcell array is drawn in Magic and simulated from its extracted netlist
+in every whole-macro testbench. The periphery and the replica column are
+schematics with estimated wire loads, and the replica's loads follow the
+extracted array, so SAE tracks the slowest column.
 
 ```
             CLK EN WE ADDR DIN         TEST           PD
@@ -65,10 +70,57 @@ and starts one access.
 | VDDA | supply | Array, equal to VDD in operation, down to 0.7 V in power-down |
 | VSS | ground | Common ground |
 
-t_PDCLK is 10.5 ns, the time from PD falling to the first CLK edge that may
-carry EN high. The wake-up testbench clocks its first read at that edge.
+The timing rules below hold at every corner. The minimum cycle is the one that
+every whole-macro testbench runs at every corner; a shorter one is not
+simulated. The access flag's delay chain also delays its falling edge, so at
+ss_cold edges closer than about 6 to 7 ns can give a runt wordline.
 
-## 3 Results
+| Parameter | Value | Note |
+|---|---|---|
+| Minimum cycle | 10 ns | read, pattern, march and wake-up testbenches |
+| Cycle at the supply current row | 20 ns | 50 MHz, reads and writes alternating |
+| t_PDCLK | 10.5 ns | PD falling to the first CLK edge that may carry EN high |
+
+The wake-up testbench clocks its first read at t_PDCLK after PD falls.
+
+## 3 Layout
+
+The bitcell array is drawn by layout/sram_array.tcl from the kit's Magic
+device generators (`make layout` writes build/layout/sram_array.gds). One
+bitcell is drawn once, with its two halves mirror images of each other, and
+placed 16 by 16 with every second row mirrored, so neighbouring rows share
+their VDDA and VSS rails and their N-well. Bitlines run vertically on Metal2
+and wordlines horizontally on Metal3. Five strap columns, at both edges and
+after every fourth column, carry the substrate ties on VSS, the N-well ties
+on VDDA and vertical Metal2 straps of both supplies. The array's own
+configuration, signoff/sram_array.toml, holds it to the kit's DRC deck, to
+LVS against spice/sram_array.sp and to one row of its own (the bitline split
+0.8 ns after RWL).
+
+The dimensions below are those of the drawn layout.
+
+| Item | Value |
+|---|---|
+| Bitcell | 5.40 um by 3.56 um, 19.2 um2 |
+| Strap column | 1.60 um wide, 5 in all |
+| Array, bounding box | 94.40 um by 57.32 um, 5,411 um2 |
+| Bitline capacitance, extracted | 12.8 fF inside, 14.7 fF beside a strap |
+| Wordline capacitance, extracted | 17.7 to 23.3 fF |
+
+`make kit-rules` measures two of the kit's rules on the drawn GDS with the
+project's own script (scripts/kit_rules.py): every N+ area outside a well
+lies within 20 um of a substrate tie (LU.b), and the space beside a wide line
+on Metal1 to Metal5 and TopMetal2. The array's worst distance to a tie is
+10.7 um, and it has no line wide enough for the wide-line rules.
+
+Figures 1 and 2 show the array and one bitcell, made by `python3
+scripts/plot_layout.py build/layout/sram_array.gds`.
+
+![Bitcell array](doc/array_layout.png)
+
+![Bitcell](doc/bitcell_layout.png)
+
+## 4 Results
 
 The table below gives the worst figure of each locked row over its corners and
 temperatures, from `signoff run signoff/sram16x16.toml` in the CI run of
@@ -106,7 +158,7 @@ from the same run.
 
 ![Read waveforms at tt](doc/read_tt.png)
 
-## 4 Sign-off
+## 5 Sign-off
 
 The project is judged by `signoff`, a sign-off command that the project needs
 and that is installed on the development machines (`signoff help`). Only a run
@@ -115,25 +167,32 @@ item that failed is listed in signoff/pending, with its reason. The limits are
 the specification's, in the project's copy of the locked file
 signoff/sram16x16.limits.toml, which `signoff run` compares with the lock.
 
-## 5 Set-up and use
+## 6 Set-up and use
 
-Two commands do all the set-up on a fresh machine with the kit, ngspice, Yosys
-and signoff installed. The first runs the main job, the read bench at the
-typical corner, and the second passes the tests that CI runs:
+Two commands do all the set-up on a fresh machine with the kit, ngspice,
+Magic, Netgen, KLayout, Yosys and signoff installed. The first runs the main
+job, the read testbench at the typical corner on the extracted array, and the
+second passes the tests that CI runs:
 
 ```
 make read
 bash .ci/run
 ```
 
-The read plot of section 3 needs matplotlib (`python3 -m pip install
-matplotlib`), which CI does not use. `make` synthesises the self-test logic to kit cells (build/sram_bist.sp) and
-checks that the generated netlists and decks match their generators
-(spice/generate.py, benches/generate.py). `make test` runs the project's own
-tests, and `make signoff` runs `signoff run` on every configuration in
-signoff/.
+The make targets are listed below.
 
-## 6 Simulation budget
+| Target | What it does |
+|---|---|
+| `make` | Synthesises the self-test logic to kit cells (build/sram_bist.sp), draws the array (build/layout/sram_array.gds) and checks that the generated netlists and decks match their generators (spice/generate.py, benches/generate.py) |
+| `make test` | The project's own tests |
+| `make kit-rules` | LU.b and the wide-line space rules on the drawn array |
+| `make signoff` | `signoff run` on every configuration in signoff/, side by side |
+| `make crossings` | The corner crossings outside CI, recorded in doc/crossings.md |
+
+The read plot of section 4 needs matplotlib (`python3 -m pip install
+matplotlib`), which CI does not use.
+
+## 7 Simulation budget
 
 Every whole-macro deck prints ngspice's transient iteration count
 (`Transient iterations`) in its run log. The macro with its bench buffers has
@@ -154,7 +213,7 @@ and the planted fault 5.4 minutes. That is well over the aim of 30 minutes, and
 the march sets it: its five corners ran side by side for 35 to 44 minutes each,
 as the times of their run folders and logs show.
 
-## 7 Documents
+## 8 Documents
 
 The design review record is doc/design_review.rst, the bitcell's sizing and
 leakage record doc/bitcell.md, and every design failure met so far has a short

@@ -33,3 +33,11 @@ DONE at 831 ns with PASS high, and took 67,385 iterations. In the CI run of
 commit de7d1bb (`bash .ci/run` in a fresh clone) the march with the shunt passed at all five corners, in 62,540 to
 79,203 iterations. The other decks do not carry the shunt, since none of them
 has stopped.
+
+The stop came back once more when the wake-up bench was made to start from an
+operating point in power-down, so that its bitlines and VDDP begin at the
+levels that a long power-down leaves: at ss_cold and -40 C it stopped at
+3.5 ns, naming the same node. Every bench that wakes from such an operating
+point (wakeup, retention, march) now carries the 10 aF shunt, which
+benches/generate.py adds itself (function settled_start). With it the
+wake-up bench ran through at every corner tried.

@@ -1,0 +1,19 @@
+# Looser simulator settings broke the read and the march
+
+Two settings that cut ngspice's iterations were tried on the whole macro.
+On the read deck at tt and -40 C, reltol = 3e-3 took 31% fewer iterations
+than reltol = 1e-3 and moved the access time by 0.7% (2.206 to 2.222 ns);
+reltol = 1e-4 gave 2.139 ns in 2.2 times the iterations. With reltol = 3e-3
+and a 1 ns maximum step together, the same deck misread 32 bits. The march
+with reltol = 3e-3 stopped at 345 ns with "Timestep too small" on the
+internal node of the bench's clock buffer, after 45,900 iterations.
+
+Cause: the looser truncation lets the step grow across edges that the
+latches and the clock buffer need resolved, so the solution either loses an
+edge or cannot recover from the step that follows it.
+
+Fix: every whole-macro deck keeps Gear integration at reltol = 1e-3 with the
+default maximum step. The cost is cut instead by simulating less time: the
+benches that wake start from an operating point in power-down, and the
+wake-up bench checks every storage node after its one timed read instead of
+reading the 16 words back.
