@@ -67,13 +67,14 @@ rfblb bflo  blb   1e12
 * Loads of the rest of the macro
 * ------------------------------------------------------------------------------
 * Gate loads of the other 15 columns on PCHB, WRP and SAE and of the other 15
-* cells of the row on RWL and WWL, with the wires that sram_array and
-* sram_power carry.
+* cells of the row on RWL and WWL. The bitline and wordline wires are the
+* largest of the drawn array's extraction, as the replica's are, so this is
+* its slowest column.
 
 xlrwl 0    rwl  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=30   $ 30 read access gates
-xwrwl rwl  0    cparasitic c=6f
+xwrwl rwl  0    cparasitic c=23f                           $ inner RWL, 23.3 fF extracted
 xlwwl 0    wwl  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=30   $ 30 write access gates
-xwwwl wwl  0    cparasitic c=6f
+xwwwl wwl  0    cparasitic c=18f                           $ WWL, 17.7 fF extracted
 xlpch vdda pchb vdda vdda sg13_lv_pmos w=16.5u l=0.13u ng=15   $ 15 precharge and equaliser sets
 xwpch pchb 0    cparasitic c=15f
 xlwrp 0    wrp  0    0    sg13_lv_nmos w=30u   l=0.13u ng=30   $ 15 write driver phase pairs
@@ -93,8 +94,8 @@ xsense bl blb sae setb rstb vddp 0 sram_sense_amp
 xdout  setb rstb iso dout vddp vdd 0 sram_dout
 xload  out dout vdd 0 sg13g2_buf_1
 xwout  dout 0 cparasitic c=10f
-xwbl   bl   0 cparasitic c=5f
-xwblb  blb  0 cparasitic c=5f
+xwbl   bl   0 cparasitic c=15f                              $ BL beside a strap, 14.7 fF extracted
+xwblb  blb  0 cparasitic c=15f                              $ as BL
 xcell0  bl blb wwl rwl vdda 0 sram_bitcell
 xcell1   bl blb wwlx 0 vdda 0 sram_bitcell
 xcell2   bl blb wwlx 0 vdda 0 sram_bitcell
@@ -158,12 +159,12 @@ xrep   rwlr pchb vdd 0 sae vdda vddp 0 sram_replica
 *
 * The search drivers run 0.25 ns ahead of the read's, which cuts idle time
 * before the precharge ends, and each search run stops 0.5 ns after its own
-* SAE. Seven steps over +-64 mV leave a bracket of 1 mV. An offset at the edge
+* SAE. Eight steps over +-128 mV leave a bracket of 1 mV. An offset at the edge
 * of that range, or a search run that stopped early, prints no offset and no
 * margin.
 
 .control
-let span   = 0.064
+let span   = 0.128
 let low    = -span
 let high   = span
 let step   = 0
@@ -218,7 +219,7 @@ alter vrow dc = $&supply
 alter @vpch[pwl] = [ 0 0 0.05n 0 0.15n $&supply 10n $&supply ]
 alter @vrd[pwl] = [ 0 0 0.25n 0 0.35n $&supply 10n $&supply ]
 save v(setb) v(rstb)
-while step < 7
+while step < 8
   let try = (low + high)/2
   let top = top1
   if try lt 0

@@ -364,6 +364,16 @@ def word_right_time(bench, index, value):
     return lines
 
 
+def wake_time(bench, idle):
+    """PD falling to the first word right on DOUT, never before the read's clock edge."""
+    lines = word_right_time(bench, idle, bench.preset[0])
+    return lines + [f"meas tran t_release when v(pd)=$&threshold fall=last",
+                    f"meas tran t_edge when v(clk)=$&threshold td={bench.edge(idle) - 1.0:.3f}n rise=1",
+                    "let t_settled = t_right",
+                    "if t_edge gt t_right", "  let t_settled = t_edge", "end",
+                    "let t_wake = 1e9*(t_settled - t_release)"]
+
+
 def wakeup_bench():
     """Data held through a settled power-down, CLK running with EN low until t_PDCLK, then word 0 read."""
     bench = Bench("wakeup", "power-down release to the first correct read, all words")
@@ -381,13 +391,7 @@ def wakeup_bench():
     bench.probe_cells = True
     # The output latches come up in any state after the wake, so a bit can be right before the
     # read. The figure is the last time the whole word became right, and never before the edge.
-    lines = word_right_time(bench, idle, bench.preset[0])
-    lines += [f"meas tran t_release when v(pd)=$&threshold fall=last",
-              f"meas tran t_edge when v(clk)=$&threshold td={bench.edge(idle) - 1.0:.3f}n rise=1",
-              "let t_settled = t_right",
-              "if t_edge gt t_right", "  let t_settled = t_edge", "end",
-              "let t_wake = 1e9*(t_settled - t_release)"]
-    bench.measures = lines
+    bench.measures = wake_time(bench, idle)
     bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"',
                      "meas tran t_ready when v(xdut.rstb)=$&threshold rise=1", "let t_ready_ns = 1e9*(t_ready - t_release)",
                      "meas tran t_cken when v(xdut.cken)=$&threshold rise=1", "let t_cken_ns = 1e9*(t_cken - t_release)",
@@ -427,9 +431,6 @@ def march_bench():
     bench.accesses = []
     bench.stop = bench.first_edge + 84 * bench.period + 1.5        # DONE rose at 822.5 ns at tt
     bench.strobe = False
-    # The march's figure is pass or fail, so it takes trapezoidal integration, which needed 18%
-    # fewer iterations than Gear over its first 200 ns at tt. The timed benches keep Gear.
-    bench.options = bench.options.replace("method=gear", "method=trap")
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",
                    "let pass = 0", "if pass_level gt threshold", "  if done_level gt threshold", "    let pass = 1", "  end", "end"]
@@ -533,13 +534,7 @@ def wake_phase_bench(enable_ns=6.26):
     while bench.edge(idle) < bench.release + T_PDCLK:
         idle += 1
     bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, 0)]
-    lines = word_right_time(bench, idle, bench.preset[0])
-    lines += [f"meas tran t_release when v(pd)=$&threshold fall=last",
-              f"meas tran t_edge when v(clk)=$&threshold td={bench.edge(idle) - 1.0:.3f}n rise=1",
-              "let t_settled = t_right",
-              "if t_edge gt t_right", "  let t_settled = t_edge", "end",
-              "let t_wake = 1e9*(t_settled - t_release)"]
-    bench.measures = lines
+    bench.measures = wake_time(bench, idle)
     bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"',
                      "meas tran t_cken when v(xdut.cken)=$&threshold rise=1",
                      f"meas tran t_fall when v(clk)=$&threshold td={bench.release:.3f}n fall=1",

@@ -30,6 +30,13 @@ TEMPERATURE = {"ff_lowv_hot": 85, "ff_wcs_hot": 85, "ss_bcs_cold": -40, "sf_cold
 
 # (bench, corner, samples, why)
 CASES = [
+    # the longest runs first, so that they start at once
+    ("march",         "ff_cold",     None, "fast, high supply and cold"),
+    ("march",         "ss_hot",      None, "other temperature end"),
+    ("march",         "sf_cold",     None, "other temperature end"),
+    ("march",         "fs_hot",      None, "other temperature end"),
+    ("march",         "tt_cold",     None, "other temperature end"),
+
     # fast and hot at low supply, every block's shortest bench
     ("read",          "ff_lowv_hot", None, "fast and hot at low supply"),
     ("pattern",       "ff_lowv_hot", None, "fast and hot at low supply"),
@@ -55,9 +62,6 @@ CASES = [
     ("sa_offset",     "fs_hot",      30,   "fs at 85 C"),
     ("sa_offset",     "ss_hot",      30,   "ss at 85 C"),
 
-    # self-test handoff into the core's registers
-    ("march",         "ff_cold",     None, "fast, high supply and cold"),
-
     # rows that CI runs at their corner's own temperature, at the other end
     ("pattern",       "tt_cold",     None, "other temperature end"),
     ("pattern",       "tt_hot",      None, "other temperature end"),
@@ -68,10 +72,6 @@ CASES = [
     ("current",       "tt_cold",     None, "other temperature end"),
     ("current",       "tt_hot",      None, "other temperature end"),
     ("leakage",       "ff_cold",     None, "other temperature end"),
-    ("march",         "ss_hot",      None, "other temperature end"),
-    ("march",         "sf_cold",     None, "other temperature end"),
-    ("march",         "fs_hot",      None, "other temperature end"),
-    ("march",         "tt_cold",     None, "other temperature end"),
 
     # records of single cases
     ("leakage_long",  "ff_hot",      None, "2 us of settled power-down against the 100 ns of CI"),

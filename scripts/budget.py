@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# budget.py: simulation budget of a sign-off run, per bench
+# ------------------------------------------------------------------------------
+"""Prints the README's budget table from the run folders that `signoff run` left.
+
+Usage: python3 scripts/budget.py build/signoff/sram16x16 [build/signoff/sram_array ...]
+
+A run folder is spec/BENCH/POINT/ with run.sp and run.log. A run's time is
+from the writing of its deck to the last write of its log; every ngspice run
+is single-threaded, so that time is its CPU time on a machine with a core for
+each run. Iterations are ngspice's `Transient iterations` where the deck
+prints them. A run folder without its deck or log, or an iteration line that
+does not parse, stops the script with exit code 2.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ITERATIONS = re.compile(r"^Transient iterations\s*=\s*(.*)$", re.M)
+
+
+class Unreadable(Exception):
+    pass
+
+
+def run_figures(folder):
+    """(seconds, iterations or None) of one run folder."""
+    deck, log = folder / "run.sp", folder / "run.log"
+    if not deck.exists() or not log.exists():
+        raise Unreadable(f"{folder}: run.sp or run.log is missing")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise Unreadable(f"{folder}: the log is older than the deck")
+    found = ITERATIONS.findall(log.read_text(errors="replace"))
+    if not found:
+        return seconds, None
+    iterations = 0
+    for text in found:
+        if not text.strip().isdigit():
+            raise Unreadable(f"{folder}: iteration count '{text.strip()}' is not a whole number")
+        iterations += int(text)
+    return seconds, iterations
+
+
+def benches(output):
+    """{bench: [(seconds, iterations), ...]} of one signoff output folder."""
+    spec = Path(output) / "spec"
+    if not spec.is_dir():
+        raise Unreadable(f"{output}: no spec folder")
+    table = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = [run_figures(point) for point in sorted(path for path in bench.iterdir() if path.is_dir())]
+        if runs:
+            table[bench.name] = runs
+    if not table:
+        raise Unreadable(f"{output}: no run folders")
+    return table
+
+
+def rows(outputs):
+    lines = ["| Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |",
+             "|---|---|---|---|---|---|"]
+    total_runs, total_minutes = 0, 0.0
+    for output in outputs:
+        name = Path(output).name
+        for bench, runs in benches(output).items():
+            minutes = sum(seconds for seconds, _ in runs) / 60
+            counted = [iterations for _, iterations in runs if iterations is not None]
+            iterations = f"{sum(counted):,}" if len(counted) == len(runs) else "not printed"
+            longest = max(seconds for seconds, _ in runs) / 60
+            lines.append(f"| {name} | {bench} | {len(runs)} | {iterations} | {minutes:.1f} | {longest:.1f} |")
+            total_runs += len(runs)
+            total_minutes += minutes
+    lines.append(f"| all | all | {total_runs} | | {total_minutes:.1f} | |")
+    return lines
+
+
+def main():
+    if len(sys.argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        print("\n".join(rows(sys.argv[1:])))
+    except Unreadable as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# test_budget.py: budget table from signoff run folders
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "budget.py"
+
+
+def make_run(folder, seconds, log="Transient iterations = 100\n"):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    (folder / "run.log").write_text(log)
+    os.utime(folder / "run.sp", (1000.0, 1000.0))
+    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+
+
+def budget(*outputs):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, outputs)], capture_output=True, text=True)
+
+
+def row(text, bench):
+    return next(line for line in text.splitlines() if f"| {bench} |" in line).split("|")[1:-1]
+
+
+def test_runs_minutes_and_iterations_add_up(tmp_path):
+    out = tmp_path / "macro"
+    make_run(out / "spec" / "read" / "tt", 120, "Transient iterations = 4000\n")
+    make_run(out / "spec" / "read" / "ss_cold", 240, "Transient iterations = 5000\n")
+    make_run(out / "spec" / "march" / "tt", 1800, "Transient iterations = 70000\n")
+    done = budget(out)
+    assert done.returncode == 0, done.stderr
+    read = [cell.strip() for cell in row(done.stdout, "read")]
+    assert read == ["macro", "read", "2", "9,000", "6.0", "4.0"]
+    march = [cell.strip() for cell in row(done.stdout, "march")]
+    assert march[2:] == ["1", "70,000", "30.0", "30.0"]
+    total = [cell.strip() for cell in row(done.stdout, "all")]
+    assert total[2] == "3" and total[4] == "36.0"
+
+
+@pytest.mark.parametrize("order", [(60, 600), (600, 60)])
+def test_longest_run_in_either_order(tmp_path, order):
+    out = tmp_path / "macro"
+    make_run(out / "spec" / "wakeup" / "a", order[0])
+    make_run(out / "spec" / "wakeup" / "b", order[1])
+    cells = [cell.strip() for cell in row(budget(out).stdout, "wakeup")]
+    assert cells[5] == "10.0"
+
+
+def test_a_deck_without_iterations_says_so(tmp_path):
+    out = tmp_path / "cells"
+    make_run(out / "spec" / "hold_snm" / "tt", 3, "hold_snm = 30\n")
+    cells = [cell.strip() for cell in row(budget(out).stdout, "hold_snm")]
+    assert cells[3] == "not printed"
+
+
+def test_a_missing_log_fails(tmp_path):
+    out = tmp_path / "macro"
+    make_run(out / "spec" / "read" / "tt", 10)
+    (out / "spec" / "read" / "tt" / "run.log").unlink()
+    assert budget(out).returncode == 2
+
+
+def test_a_garbled_iteration_count_fails(tmp_path):
+    out = tmp_path / "macro"
+    make_run(out / "spec" / "read" / "tt", 10, "Transient iterations = many\n")
+    assert budget(out).returncode == 2
+
+
+def test_a_folder_with_no_runs_fails(tmp_path):
+    (tmp_path / "empty" / "spec").mkdir(parents=True)
+    assert budget(tmp_path / "empty").returncode == 2
+    assert budget(tmp_path / "nothing").returncode == 2

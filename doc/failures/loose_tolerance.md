@@ -12,6 +12,12 @@ Cause: the looser truncation lets the step grow across edges that the
 latches and the clock buffer need resolved, so the solution either loses an
 edge or cannot recover from the step that follows it.
 
+Trapezoidal integration, tried on the march alone because its figure is pass
+or fail, took 18% fewer iterations than Gear over the first 200 ns at tt and
+ran the whole march at ss_cold in 51,903 iterations, but stopped at ff_hot
+at 667 ns with "Timestep too small" on the same clock buffer node, after
+94,638 iterations.
+
 Fix: every whole-macro deck keeps Gear integration at reltol = 1e-3 with the
 default maximum step. The cost is cut instead by simulating less time: the
 benches that wake start from an operating point in power-down, and the
