@@ -333,12 +333,12 @@ def pattern_bench():
 T_PDCLK = 10.5           # ns, PD falling to the first CLK edge that may carry EN high
 
 
-def settled_levels(prefix="xdut"):
+def settled_levels():
     """Control measures of the power-down state at the operating point, as the wake starts from it."""
     lines = []
     for node in ("vddp", "bl0", "blb0", "bl15", "blb15", "xreplica.rbl", "sae"):
         name = node.replace("xreplica.", "")
-        lines.append(f"meas tran v_{name}_pd find v({prefix}.{node}) at=0.5n")
+        lines.append(f"meas tran v_{name}_pd find v(xdut.{node}) at=0.5n")
         lines.append(f'echo "v_{name}_pd_v = $&v_{name}_pd"')
     return lines
 
@@ -519,25 +519,23 @@ def leakage_long_bench():
     return bench
 
 
-def wake_phase_bench(enable_ns=6.26):
-    """The wake-up bench with CLK shifted so that the clock gate's enable rises 50 ps before CLK falls, at tt."""
+def wake_phase_bench(enable_ns=1.894):
+    """The wake-up bench with PD released so that the clock gate's enable rises 50 ps before CLK falls, at tt."""
     bench = wakeup_bench()
     bench.name = "wake_phase"
     bench.title = "wake-up with ready inside the last 100 ps of CLK high"
-    # enable_ns is PD falling to CKEN rising in the wakeup bench at tt. The CLK pulse
-    # falls through half its swing 5.05 ns after it starts to rise.
-    rise = bench.release + enable_ns + 0.05 - 5.05
-    while rise - bench.period > 0.2:
-        rise -= bench.period
-    bench.first_edge = rise
+    # enable_ns is PD falling to CKEN rising in the wakeup bench at tt and 25 C. PD and CLK
+    # cross half their swing 0.05 ns into their source edges, and CLK falls 5 ns after it rises.
+    release = bench.release = bench.first_edge + 5.0 - 0.05 - enable_ns
+    bench.pd = [(0.0, 1), (release, 0)]
     idle = 0
-    while bench.edge(idle) < bench.release + T_PDCLK:
+    while bench.edge(idle) < release + T_PDCLK:
         idle += 1
     bench.accesses = [Access() for _ in range(idle)] + [Access(True, False, 0)]
     bench.measures = wake_time(bench, idle)
     bench.control = ['if errors = 0', '  echo "t_wake_ns = $&t_wake"', 'end', 'echo "wake_errors = $&errors"',
                      "meas tran t_cken when v(xdut.cken)=$&threshold rise=1",
-                     f"meas tran t_fall when v(clk)=$&threshold td={bench.release:.3f}n fall=1",
+                     f"meas tran t_fall when v(clk)=$&threshold td={release:.3f}n fall=1",
                      "let enable_before_fall_ps = 1e12*(t_fall - t_cken)", 'echo "enable_before_fall_ps = $&enable_before_fall_ps"']
     return bench
 

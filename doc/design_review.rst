@@ -164,7 +164,9 @@ The table lists every finding with its severity and its fix.
        17 CPU-minutes a run, so the words are checked at their cells.
        Mismatch is judged on one cell at 0.7 V with 30 samples.
      - retention at ss_cold and ff_hot, both ends (stretch row); the
-       retention_snm row, 30 samples at every corner and both ends.
+       retention_snm row (hold SNM at 0.7 V with both wordlines low, swept
+       in DC, mean minus 3 sigma at least 175 mV, 25% of 0.7 V), 30
+       samples at every corner and both ends.
    * - R15
      - DONE and PASS came from the self-test logic on VDDP, so they floated
        in power-down and while VDDP ramped.
@@ -177,9 +179,15 @@ The table lists every finding with its severity and its fix.
      - The sense margin used an offset searched with both inputs near VDDA,
        and column_ok gated nothing.
      - minor
-     - The offset search runs at the common mode of the read, and column_ok
-       is a project row at every sample.
-     - column, 30 samples at every corner and both ends.
+     - The offset search forces its high side at the level that the
+       non-discharging bitline had at SAE in the same sample's read, and
+       column_ok is a project row that every sample must hold. That level
+       came out between 27 mV below and 4 mV above VDDA, not 0.25 V lower,
+       so the offsets moved by at most one 1 mV step of the search. The
+       column's bitline and wordline wires are now the largest extracted
+       ones of the drawn array.
+     - column, 30 samples at every corner and both ends (sense_margin and
+       column_ok).
    * - R17
      - The access flag's delay chain also delays its falling edge, so edges
        closer than about 6 to 7 ns at ss_cold can give a runt wordline, and

@@ -216,5 +216,6 @@ as the times of their run folders and logs show.
 ## 8 Documents
 
 The design review record is doc/design_review.rst, the bitcell's sizing and
-leakage record doc/bitcell.md, and every design failure met so far has a short
-note in doc/failures/.
+leakage record doc/bitcell.md, the record of the corner crossings
+doc/crossings.md, and every design failure met so far has a short note in
+doc/failures/.
