@@ -46,11 +46,15 @@ test: all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, each with its own log, printed whole
-# once all have ended.
+# once all have ended. The macro's takes every core and the others two, since
+# the macro's march sets the wall time.
+MAIN_CONFIG := signoff/sram16x16.toml
+
 signoff: all
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		cores=$$([ $$config = $(MAIN_CONFIG) ] || echo "-j 2"); \
+		signoff run $$config $$cores > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \

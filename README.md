@@ -164,8 +164,13 @@ The project is judged by `signoff`, a sign-off command that the project needs
 and that is installed on the development machines (`signoff help`). Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in signoff/pending, with its reason. The limits are
-the specification's, in the project's copy of the locked file
-signoff/sram16x16.limits.toml, which `signoff run` compares with the lock.
+the specification's, in the project's copies of the locked files, which
+`signoff run` compares with the lock. There are two configurations.
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/sram16x16.toml | models | Every row of the macro on transistors, with the array from its extracted netlist |
+| signoff/sram_array.toml | analog | DRC, LVS and extraction of the drawn array, and its read_split row |
 
 ## 6 Set-up and use
 
