@@ -211,7 +211,10 @@ The table lists every finding with its severity and its fix.
        power-down with no entry sequence, the column bench's runs were
        shortened, and the configurations run side by side. Looser solver
        settings were tried and rejected (doc/failures/loose_tolerance.md).
-     - The budget table of the README, from the CI run.
+     - The budget table of the README, from the CI run of commit 2cda56f:
+       about 505 CPU-minutes and 71 minutes on 8 cores, the march 239
+       CPU-minutes with 42 to 54 minutes a run. This is still open: CI is
+       over its 60-minute bound, and the march over 35,000 iterations.
    * - C1
      - CLK edges between ready and t_PDCLK, with EN left high, find the
        clock gate open and write a word.

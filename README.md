@@ -122,39 +122,48 @@ scripts/plot_layout.py build/layout/sram_array.gds`.
 
 ## 4 Results
 
-The table below gives the worst figure of each locked row over its corners and
-temperatures, from `signoff run signoff/sram16x16.toml` in the CI run of
-commit de7d1bb (`bash .ci/run` in a fresh clone; report in
-build/signoff/sram16x16/). Every figure is from the schematic with estimated
-wire loads, on transistors. No figure comes from an extracted layout or from
-the model yet, because neither exists.
+The table below gives the worst figure of each row over its corners,
+temperatures and samples, from `signoff run` in the CI run of commit 2cda56f
+(`bash .ci/run` in a fresh clone; the tables are build/signoff/NAME/spec/
+table.md). The whole-macro rows simulate the array from its extracted
+netlist, with the periphery and the replica column as schematics. The cell,
+column and power rows simulate schematics, whose wire loads are the extracted
+ones where the array sets them. No figure comes from the model yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Read access, clock to last DOUT bit | at most 5 ns | 3.71 ns | ss_cold, -40 C | schematic |
+| Read access, clock to last DOUT bit | at most 5 ns | 4.23 ns | ss_cold, -40 C | extracted array |
 | Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples |
 | Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples |
-| Wake-up, PD falling to first correct read | at most 20 ns | 14.08 ns | ss_cold, 85 C | schematic |
-| Power-down leakage, ff, 1.32 V, 85 C | at most 1 uA | 0.560 uA | ff_hot | schematic |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 121.7 uA | tt | schematic |
-| March of 80 operations | passes | passes at every corner (tt, ss_cold, ff_hot, sf_hot, fs_cold) | every corner | schematic |
-| Pattern of four words, typical | 0 errors | 0 | tt | schematic |
-| Pattern of four words | 0 errors | 0 | every corner | schematic |
-| Sense margin, split at SAE minus own offset | at least 0 mV | 468.0 mV | sf_hot, 85 C | schematic, 30 samples |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.61 ns | ss_cold, -40 C | extracted array |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.594 uA | ff_hot | extracted array |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 126.1 uA | tt | extracted array |
+| March of 80 operations | passes | passes at every corner | every corner | extracted array |
+| Pattern of four words, typical | 0 errors | 0 | tt | extracted array |
+| Pattern of four words | 0 errors | 0 | every corner | extracted array |
+| Sense margin, split at SAE minus own offset | at least 0 mV | 435.9 mV | sf_hot, 85 C | schematic, 30 samples |
+| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples |
+| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples |
+| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic |
+| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array |
 | Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples |
-| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | schematic |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array |
 | Model against extracted array | within 15% | not built | | |
 | Self-test bench, reset test, flow | | not built | | |
 
-The supply current splits into 98.8 uA from VDD and 22.9 uA from VDDA. The
-leakage splits into 187 nA from VDD and 374 nA from VDDA, with VDDP at 0.1 mV
-and the bitlines settled at 16 mV and 220 mV. The leakage figure is for all
-words at 0x0000; other data patterns have not been run. The items still open
-are listed in signoff/pending, which CI prints.
+The leakage testbench stores eight ones and eight zeros in every column. The
+same deck with other data, run outside CI at ff_hot (doc/crossings.md), gave
+0.562 uA with all zeros or all ones and 0.586 uA with four ones in every
+column, and 2 us of power-down instead of 100 ns changed the figure by less
+than 0.01%. In power-down VDDP sits at 0.1 mV and DONE and PASS below 0.1 mV.
+The array's configuration passes DRC and LVS, and its split row is met at
+every corner. The items still open are listed in signoff/pending, which CI
+prints.
 
-Figure 1 shows a read of word 0 at tt and -40 C, made by
+Figure 3 shows a read of word 0 at tt and -40 C, made by
 `python3 scripts/plot_read.py build/signoff/sram16x16/spec/read/tt_temp_-40 doc/read_tt.png`
-from the same run.
+from the CI run of commit de7d1bb, with the schematic array of the first cut.
+It has not been made again from the extracted array.
 
 ![Read waveforms at tt](doc/read_tt.png)
 
@@ -199,24 +208,57 @@ matplotlib`), which CI does not use.
 
 ## 7 Simulation budget
 
-Every whole-macro deck prints ngspice's transient iteration count
+Every whole-macro testbench prints ngspice's transient iteration count
 (`Transient iterations`) in its run log. The macro with its bench buffers has
-about 4,900 transistors, 882 of them in the self-test logic, and one iteration
-costs about 30 ms, almost all of it in the device models. The march is held to
-35,000 iterations at one corner, and this is not met. MATS+ needs at least 82
-cycles, and over the 863 ns transient each 10 ns cycle of the whole macro took
-about 720 to 920 iterations, so in the CI run the march took 62,540 iterations
-at ss_cold, 64,302 at sf_hot, 67,385 at fs_cold, 75,096 at tt and 79,203 at
-ff_hot (build/signoff/sram16x16/spec/march/CORNER/run.log); this stands in
-signoff/pending. The march at fs_cold had stopped with "Timestep too small"
-until its deck took a 10 aF shunt on every node and Gear integration
-(doc/failures/collapsed_periphery_timestep.md); it now runs through and passes.
+about 4,900 transistors, 882 of them in the self-test logic, and with the
+extracted array one iteration cost about 40 ms on a loaded machine, almost all
+of it in the device models. The table below is made by `python3
+scripts/budget.py build/signoff/sram16x16 build/signoff/sram_array` from the
+CI run of commit 2cda56f (`bash .ci/run` in a fresh clone with an empty HOME,
+8 cores). A run's CPU time is taken as the wall time of its single-threaded
+ngspice run, from the writing of its deck to the last write of its log. The
+planted faults' runs are not in the table.
 
-The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 69
-minutes (4,118 s) on 8 cores, of which the specification check took 63 minutes
-and the planted fault 5.4 minutes. That is well over the aim of 30 minutes, and
-the march sets it: its five corners ran side by side for 35 to 44 minutes each,
-as the times of their run folders and logs show.
+| Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |
+|---|---|---|---|---|---|
+| sram16x16 | column | 300 | not printed | 107.2 | 0.6 |
+| sram16x16 | current | 1 | 8,481 | 5.7 | 5.7 |
+| sram16x16 | hold_snm | 300 | not printed | 9.3 | 0.1 |
+| sram16x16 | leakage | 1 | 1,419 | 2.2 | 2.2 |
+| sram16x16 | march | 5 | 342,547 | 239.4 | 53.8 |
+| sram16x16 | pattern | 5 | 42,347 | 27.4 | 6.0 |
+| sram16x16 | power | 10 | 13,754 | 0.2 | 0.0 |
+| sram16x16 | read | 10 | 43,411 | 43.6 | 5.6 |
+| sram16x16 | retention | 4 | 8,543 | 16.1 | 8.5 |
+| sram16x16 | retention_snm | 300 | not printed | 3.8 | 0.0 |
+| sram16x16 | sa_offset | 150 | not printed | 7.9 | 0.1 |
+| sram16x16 | wakeup | 10 | 19,677 | 23.0 | 2.6 |
+| sram16x16 | write_margin | 300 | not printed | 9.3 | 0.1 |
+| sram_array | array_split | 10 | 8,301 | 9.4 | 1.3 |
+| all | all | 1406 | | 504.5 | |
+
+The whole CI run took 71 minutes (4,269 s) on 8 cores. That is over the
+60-minute bound of the plan and over the specification's aim of 30 minutes,
+and the march sets it: its five runs start after the read, cell,
+wake-up, leakage and current runs that the locked rows list before it, and
+each takes 42 to 54 minutes. The march is held to 35,000 iterations at one
+corner, and this is not met (60,790 at ss_cold, 63,181 at sf_hot, 66,888
+at fs_cold, 74,518 at tt, 77,170 at ff_hot); it stands in signoff/pending.
+
+The settings of every whole-macro deck were judged by their figures, on the
+read deck at tt and -40 C and on the march. Gear integration at reltol = 1e-3
+stays. A 1 ns maximum step alone saved 12% of the read's iterations and moved
+its figure by 0.35%, but together with reltol = 3e-3 it misread 32 bits;
+reltol = 3e-3 alone stopped the march, and trapezoidal integration stopped
+the march at ff_hot (doc/failures/loose_tolerance.md). The cost was cut
+instead by simulating less: the wake-up and retention testbenches start from
+an operating point in power-down and check every storage node after one
+timed read instead of reading 16 words back (the wake-up testbench took 102
+CPU-minutes over its ten runs in the first cut, 23 here, and the retention
+testbench 16 here against about 17 a run when it read the 16 words). The
+column testbench's runs take 12% to 21% fewer iterations than in the first
+cut, but its bitlines and wordlines now carry the extracted loads, and its
+300 runs took 107 CPU-minutes here against 94 in the first cut's CI run.
 
 ## 8 Documents
 
