@@ -27,12 +27,14 @@ netlists:
 	$(PYTHON) spice/generate.py --check
 	$(PYTHON) benches/generate.py --check
 
-# drawn bitcell array, redrawn on every call since it takes seconds
-layout:
+# drawn bitcell array
+layout: $(BUILD)/layout/sram_array.gds
+
+$(BUILD)/layout/sram_array.gds: layout/sram_array.tcl
 	mkdir -p $(BUILD)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/sram_array.tcl < /dev/null > $(BUILD)/sram_array.magic.log 2>&1
-	test -s $(BUILD)/layout/sram_array.gds
+	test -s $@
 
 # latch-up and wide-metal space rules of the kit, measured on the array
 kit-rules: layout

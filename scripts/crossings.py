@@ -17,6 +17,7 @@ import re
 import concurrent.futures
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,8 +31,13 @@ RECORDS = {"leakage_long": ["i_pd_short_ua", "i_pd_long_ua", "change_pct"],
            "wake_phase": ["enable_before_fall_ps", "wake_errors", "cells_checked", "t_wake_ns"],
            "leakage_zeros": LEAKAGE, "leakage_ones": LEAKAGE, "leakage_quarter": LEAKAGE}        # benches with no row, whose printed figures are kept
 
-TEMPERATURE = {"ff_lowv_hot": 85, "ff_wcs_hot": 85, "ss_bcs_cold": -40, "sf_cold": -40, "fs_hot": 85,
-               "ss_hot": 85, "ff_cold": -40, "tt_cold": -40, "tt_hot": 85, "tt": 25, "ff_hot": 85}
+def temperatures():
+    """{corner: temperature} of the crossing corners and the locked ones that they include."""
+    found = {}
+    for path in ("signoff/sram16x16.limits.toml", MACRO):
+        for corner in tomllib.loads((ROOT / path).read_text()).get("corner", []):
+            found[corner["name"]] = corner["temp"]
+    return found
 
 # (bench, corner, samples, why)
 CASES = [
@@ -94,7 +100,7 @@ def folder(bench, corner):
 def run(case, revision):
     bench, corner, samples, _ = case
     out = folder(bench, corner)
-    command = ["signoff", "sim", MACRO, bench, "--corner", corner, "--at", f"temp={TEMPERATURE[corner]}",
+    command = ["signoff", "sim", MACRO, bench, "--corner", corner, "--at", f"temp={temperatures()[corner]}",
                "-j", "1", "--out", str(out.relative_to(ROOT))]
     if samples is not None:
         command += ["--samples", str(samples)]
