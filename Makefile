@@ -62,7 +62,10 @@ signoff: all
 	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 
-check: test kit-rules signoff
+# The tests and the kit rules take a core or two for a minute or two; they run
+# beside the sign-off rather than ahead of it.
+check: all
+	$(MAKE) -j 3 test kit-rules signoff
 
 # corner crossings, outside CI
 crossings: all

@@ -159,12 +159,13 @@ xrep   rwlr pchb vdd 0 sae vdda vddp 0 sram_replica
 *
 * The search drivers run 0.25 ns ahead of the read's, which cuts idle time
 * before the precharge ends, and each search run stops 0.5 ns after its own
-* SAE. Eight steps over +-128 mV leave a bracket of 1 mV. An offset at the edge
-* of that range, or a search run that stopped early, prints no offset and no
-* margin.
+* SAE. Seven steps over +-64 mV leave a bracket of 1 mV; the 300 samples of the
+* CI run of commit 2cda56f had offsets from -36.5 to +43.5 mV, found over
+* +-128 mV. An offset at the edge of the range, or a search run that stopped
+* early, prints no offset and no margin, so the row fails.
 
 .control
-let span   = 0.128
+let span   = 0.064
 let low    = -span
 let high   = span
 let step   = 0
@@ -219,7 +220,7 @@ alter vrow dc = $&supply
 alter @vpch[pwl] = [ 0 0 0.05n 0 0.15n $&supply 10n $&supply ]
 alter @vrd[pwl] = [ 0 0 0.25n 0 0.35n $&supply 10n $&supply ]
 save v(setb) v(rstb)
-while step < 8
+while step < 7
   let try = (low + high)/2
   let top = top1
   if try lt 0

@@ -40,10 +40,12 @@ class Bench:
     name: str
     title: str
     period: float = 10.0                 # ns
-    first_edge: float = 20.0             # ns, rising CLK edge of schedule[0]
+    # A powered bench starts from zero with PD high, so the periphery begins collapsed, and
+    # PD falls at 1 ns: the wake resets it. The first edge may carry EN t_PDCLK (10.5 ns) later.
+    first_edge: float = 12.0             # ns, rising CLK edge of schedule[0]
     accesses: list = field(default_factory=list)
     preset: dict = field(default_factory=dict)    # word -> value held by .ic at t = 0
-    pd: list = field(default_factory=lambda: [(0.0, 0), (1.0, 1), (8.0, 0)])   # (ns, level)
+    pd: list = field(default_factory=lambda: [(0.0, 1), (1.0, 0)])   # (ns, level)
     test: list = field(default_factory=lambda: [(0.0, 0)])
     vdda: list = None                    # (ns, expression) for VDDA, else {vdda}
     stop: float = None
@@ -51,6 +53,7 @@ class Bench:
     measures: list = field(default_factory=list)  # control measures before the checks
     control: list = field(default_factory=list)   # lines after the checks
     step: str = "0.1n"
+    tmax: str = None                     # largest time step, else the step
     strobe: bool = True                  # sample and count every read
     powered: bool = True                 # periphery up at the operating point
     # Gear at the default tolerance runs through the collapsed periphery, provided the
@@ -98,6 +101,15 @@ def steps(bench, bit_of):
 
 
 def driver(name, pin, points, strength="sg13g2_buf_2"):
+    """A kit buffer drives a pin that changes; a pin held at one level is tied to its rail.
+
+    A held pin has no edge to shape, and its buffer's four transistors would cost every
+    iteration of the run (README, section 7).
+    """
+    levels = {level for _, level in points}
+    if len(levels) == 1:
+        level = levels.pop()
+        return [f"v{name} {pin} 0 {'{vdd}' if level == 1 else 0 if level == 0 else level}        $ held"]
     return [f"v{name} {name}_s 0 {pwl(points)}", f"xb{name} {pin} {name}_s vio 0 {strength}"]
 
 
@@ -226,9 +238,10 @@ def cell_checks(bench):
 def control(bench, strobe_lines, checks):
     # The transient is started here and not by a .tran card, which batch mode would run a second time.
     # A powered bench starts from zero (uic) and the stored states, since the operating point of
-    # the floating read-stack nodes costs more than the transient, and the PD pulse resets the rest.
+    # the floating read-stack nodes costs more than the transient, and the wake at 1 ns resets the rest.
     start = " uic" if bench.powered else ""
-    lines = [".control", "set num_threads=1", f"tran {bench.step} {bench.end():.3f}n{start}", "rusage traniter"]
+    limit = f" 0 {bench.tmax}" if bench.tmax else ""
+    lines = [".control", "set num_threads=1", f"tran {bench.step} {bench.end():.3f}n{limit}{start}", "rusage traniter"]
     lines += ["meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply/2"]
     lines += strobe_lines + bench.extra + bench.measures
     if checks:
@@ -256,6 +269,16 @@ def saves(lines):
             for kind, node in re.findall(r"\b([vi])\(([^)]+)\)", line):
                 found.append(f"{kind}({node})")
     return ".save " + " ".join(dict.fromkeys(["v(vdd)", *found]))
+
+
+# In power-down the read-stack nodes of the cells sit between two off devices, and the
+# operating point's matrix is singular there: at ss_cold and -40 C with the array at 0.7 V,
+# dynamic and true gmin stepping failed and the operating point took about 7 minutes of a
+# 508 s run. A 1 POhm shunt on every node (1 fA at 1 V, far below the on currents that hold
+# each storage node) gave the same run, 0 errors, in 148 s. The wake-up and retention benches
+# carry it. The leakage bench does not, since its figure would take the shunts' current, and
+# neither does the march, whose operating point is about 2% of its run.
+PD_SHUNT = " rshunt=1e15"
 
 
 def settled_start(bench):
@@ -381,6 +404,7 @@ def wakeup_bench():
     # The operating point is taken in power-down, so the bitlines, the replica bitline and VDDP
     # start at the levels that a long power-down leaves at each corner.
     bench.powered = False
+    bench.options += PD_SHUNT
     release = bench.release = 1.0
     bench.first_edge = release + 0.5               # an edge with EN low while VDDP ramps
     bench.pd = [(0.0, 1), (release, 0)]
@@ -405,7 +429,6 @@ def wakeup_bench():
 def current_bench():
     """Alternating reads and writes at 50 MHz after a settling pair of accesses."""
     bench = Bench("current", "supply current at 50 MHz, alternating reads and writes", period=20.0)
-    bench.first_edge = 20.0
     values = [0xFFFF, 0x0000]
     bench.accesses = [Access(True, True, 0, 0x0F0F), Access(True, False, 0)]
     for number, value in enumerate(values):
@@ -429,7 +452,11 @@ def march_bench():
     bench.pd = [(0.0, 1), (release, 0)]
     bench.test = [(0.0, 1)]
     bench.accesses = []
-    bench.stop = bench.first_edge + 84 * bench.period + 1.5        # DONE rose at 822.5 ns at tt
+    # DONE rises one gate delay after edge 82 (821.5 ns): at 822.2 to 823.2 ns over the five
+    # corners in the CI run of commit 2cda56f. DONE and PASS are read 4.5 ns after that edge.
+    bench.stop = bench.edge(82) + 5.5
+    # The figure is pass or fail, and idle stretches between accesses may take 0.2 ns steps.
+    bench.tmax = "0.2n"
     bench.strobe = False
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",
@@ -486,6 +513,7 @@ def retention_bench():
     bench = Bench("retention", "data retained with the array at the retention voltage")
     bench.preset = {word: (0x1111 * (word % 15 + 1)) ^ (0xFFFF if word % 2 else 0) for word in range(WORDS)}
     bench.powered = False
+    bench.options += PD_SHUNT
     bench.retained = True
     bench.vdda = [(0.0, "{vret}"), (1.0, "{vdda}")]          # 5 ns ramp back to VDDA
     release = bench.release = 7.0

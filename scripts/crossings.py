@@ -54,6 +54,7 @@ CASES = [
     ("wakeup",        "ff_lowv_hot", None, "fast and hot at low supply"),
     ("power",         "ff_lowv_hot", None, "fast and hot at low supply"),
     ("column",        "ff_lowv_hot", 30,   "fast and hot at low supply"),
+    ("write",         "ff_lowv_hot", None, "fast and hot at low supply"),
     ("sa_offset",     "ff_lowv_hot", 30,   "fast and hot at low supply"),
     ("hold_snm",      "ff_lowv_hot", 30,   "fast and hot at low supply"),
     ("write_margin",  "ff_lowv_hot", 30,   "fast and hot at low supply"),
@@ -64,6 +65,8 @@ CASES = [
     ("column",        "ff_wcs_hot",  30,   "fast devices with slow wires"),
     ("read",          "ss_bcs_cold", None, "slow devices with fast wires"),
     ("column",        "ss_bcs_cold", 30,   "slow devices with fast wires"),
+    ("write",         "ff_wcs_hot",  None, "fast devices with slow wires"),
+    ("write",         "ss_bcs_cold", None, "slow devices with fast wires"),
 
     # skewed and slow corners at the temperature CI leaves out
     ("read",          "sf_cold",     None, "sf at -40 C"),

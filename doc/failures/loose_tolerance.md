@@ -23,3 +23,14 @@ default maximum step. The cost is cut instead by simulating less time: the
 benches that wake start from an operating point in power-down, and the
 wake-up bench checks every storage node after its one timed read instead of
 reading the 16 words back.
+
+Later tries on the first 30 to 150 ns of the march, with the array extracted,
+stopped in the same way: a 1 ns maximum step at ff_hot (22.32 ns), a 1 ns
+step with reltol = 2e-3 at ff_hot (46.9 ns), a 1 ns step with trtol = 10 at
+ss_cold (2.68 ns), and a 1 ns step with trtol = 10 on the read deck at
+ss_cold and -40 C (9.27 ns, just after the wake). Where they ran through, a
+1 ns step saved 8.5% of the iterations at tt and 11% at ff_hot over 150 ns,
+and a 1 ns step with trtol = 10 saved 21% at ff_hot. The stop at 22.3 ns
+had a design cause, the slow reset edge of the self-test logic
+(doc/failures/slow_self_test_reset.md); the march now takes a 0.2 ns maximum
+step with that edge buffered, and every other deck keeps the default step.
