@@ -90,6 +90,14 @@ Commit 82602c9.
 | Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 474.66 | mV | ff_lowv_hot temp=85.0, 3sigma of 30 samples | 474.66 | 597.47 | met on the schematic |
 | Column reads 0 and 1 and writes both states, every sample | at least 1 | 1 |  | ff_lowv_hot temp=85.0 sample 1 | 1 | 1 | met on the schematic |
 
+## write at ff_lowv_hot (fast and hot at low supply)
+
+Commit 61654c9.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| WWL rising to the cell node crossing half VDDA, worse of writing 1 and 0, held to three quarters of the shortest write wordline pulse of the macro, 1.27 ns at ff_hot | at most 0.95 | 0.38 | ns | ff_lowv_hot temp=85.0 | 0.38 | 0.38 | met on the schematic |
+
 ## sa_offset at ff_lowv_hot (fast and hot at low supply, 30 samples)
 
 Commit 82602c9.
@@ -155,6 +163,22 @@ Commit 82602c9.
 |---|---|---|---|---|---|---|---|
 | Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 501.38 | mV | ss_bcs_cold temp=-40.0, 3sigma of 30 samples | 501.38 | 689.84 | met on the schematic |
 | Column reads 0 and 1 and writes both states, every sample | at least 1 | 1 |  | ss_bcs_cold temp=-40.0 sample 1 | 1 | 1 | met on the schematic |
+
+## write at ff_wcs_hot (fast devices with slow wires)
+
+Commit 61654c9.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| WWL rising to the cell node crossing half VDDA, worse of writing 1 and 0, held to three quarters of the shortest write wordline pulse of the macro, 1.27 ns at ff_hot | at most 0.95 | 0.26728 | ns | ff_wcs_hot temp=85.0 | 0.26728 | 0.26728 | met on the schematic |
+
+## write at ss_bcs_cold (slow devices with fast wires)
+
+Commit 61654c9.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| WWL rising to the cell node crossing half VDDA, worse of writing 1 and 0, held to three quarters of the shortest write wordline pulse of the macro, 1.27 ns at ff_hot | at most 0.95 | 0.60933 | ns | ss_bcs_cold temp=-40.0 | 0.60933 | 0.60933 | met on the schematic |
 
 ## read at sf_cold (sf at -40 C)
 
