@@ -209,12 +209,18 @@ The table lists every finding with its severity and its fix.
      - The wake-up bench checks the storage nodes after its one timed read
        instead of reading 16 words, the benches that wake start in a settled
        power-down with no entry sequence, the column bench's runs were
-       shortened, and the configurations run side by side. Looser solver
-       settings were tried and rejected (doc/failures/loose_tolerance.md).
-     - The budget table of the README, from the CI run of commit 2cda56f:
-       about 505 CPU-minutes and 71 minutes on 8 cores, the march 239
-       CPU-minutes with 42 to 54 minutes a run. This is still open: CI is
-       over its 60-minute bound, and the march over 35,000 iterations.
+       shortened, and the configurations run side by side. Later, held bench
+       inputs were tied to their rails, the powered benches start in
+       power-down and wake at 1 ns, the self-test reset was buffered, the
+       offset search takes seven steps, the power-down operating points
+       carry a 1 POhm shunt, and the write driver's fault is aimed at its own
+       short bench. Looser solver settings were tried and rejected
+       (doc/failures/loose_tolerance.md).
+     - The budget table of the README, from the CI run of commit 3cdaa03:
+       537 CPU-minutes and 69 minutes on 8 cores, the march 269 CPU-minutes
+       with 50 to 60 minutes a run (62,583 to 72,989 iterations). This is
+       still open: CI is over its 60-minute bound, and the march over 35,000
+       iterations.
    * - C1
      - CLK edges between ready and t_PDCLK, with EN left high, find the
        clock gate open and write a word.

@@ -123,7 +123,7 @@ scripts/plot_layout.py build/layout/sram_array.gds`.
 ## 4 Results
 
 The table below gives the worst figure of each row over its corners,
-temperatures and samples, from `signoff run` in the CI run of commit 2cda56f
+temperatures and samples, from `signoff run` in the CI run of commit 3cdaa03
 (`bash .ci/run` in a fresh clone; the tables are build/signoff/NAME/spec/
 table.md). The whole-macro rows simulate the array from its extracted
 netlist, with the periphery and the replica column as schematics. The cell,
@@ -132,17 +132,18 @@ ones where the array sets them. No figure comes from the model yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Read access, clock to last DOUT bit | at most 5 ns | 4.23 ns | ss_cold, -40 C | extracted array |
+| Read access, clock to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array |
 | Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples |
 | Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples |
 | Wake-up, PD falling to first correct read | at most 20 ns | 14.61 ns | ss_cold, -40 C | extracted array |
 | Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.594 uA | ff_hot | extracted array |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 126.1 uA | tt | extracted array |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.8 uA | tt | extracted array |
 | March of 80 operations | passes | passes at every corner | every corner | extracted array |
 | Pattern of four words, typical | 0 errors | 0 | tt | extracted array |
 | Pattern of four words | 0 errors | 0 | every corner | extracted array |
 | Sense margin, split at SAE minus own offset | at least 0 mV | 435.9 mV | sf_hot, 85 C | schematic, 30 samples |
 | Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples |
+| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic |
 | Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples |
 | Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic |
 | Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array |
@@ -155,10 +156,23 @@ The leakage testbench stores eight ones and eight zeros in every column. The
 same deck with other data, run outside CI at ff_hot (doc/crossings.md), gave
 0.562 uA with all zeros or all ones and 0.586 uA with four ones in every
 column, and 2 us of power-down instead of 100 ns changed the figure by less
-than 0.01%. In power-down VDDP sits at 0.1 mV and DONE and PASS below 0.1 mV.
+than 0.01%. In power-down VDDP sits at 0.2 mV and DONE and PASS below 0.1 mV.
 The array's configuration passes DRC and LVS, and its split row is met at
 every corner. The items still open are listed in signoff/pending, which CI
 prints.
+
+The write time row is the write driver's own testbench (benches/write.sp): one
+column with the extracted loads writes a 1 and then a 0 into its cell, with a
+kit buf_1 on WWL as in the column testbench, and the limit is three quarters of
+the shortest write wordline pulse that the control gives, 1.27 ns at ff_hot
+(measured on word 3 in a run of the ff_hot pattern deck of the CI run of
+commit 2cda56f, with the wordline and write phase widths added as measures). The planted write driver with
+its data swapped fails this row: its cell never takes the written state, so no
+write time is printed.
+
+The crossings in doc/crossings.md ran outside CI on the commits named there.
+Those before commit 61654c9 ran without the buffer on the self-test reset and
+with the earlier start of the powered testbenches (section 7).
 
 Figure 3 shows a read of word 0 at tt and -40 C, made by
 `python3 scripts/plot_read.py build/signoff/sram16x16/spec/read/tt_temp_-40 doc/read_tt.png`
@@ -210,55 +224,75 @@ matplotlib`), which CI does not use.
 
 Every whole-macro testbench prints ngspice's transient iteration count
 (`Transient iterations`) in its run log. The macro with its bench buffers has
-about 4,900 transistors, 882 of them in the self-test logic, and with the
-extracted array one iteration cost about 40 ms on a loaded machine, almost all
-of it in the device models. The table below is made by `python3
-scripts/budget.py build/signoff/sram16x16 build/signoff/sram_array` from the
-CI run of commit 2cda56f (`bash .ci/run` in a fresh clone with an empty HOME,
-8 cores). A run's CPU time is taken as the wall time of its single-threaded
-ngspice run, from the writing of its deck to the last write of its log. The
-planted faults' runs are not in the table.
+about 5,500 transistors in the march deck, 886 of them in the self-test logic,
+and with the extracted array one iteration cost 40 to 48 ms on a loaded
+machine, almost all of it in the device models (86% of the transient of a
+150 ns run of the march deck of commit 2cda56f at tt was spent loading the
+devices). The table below is made by
+`python3 scripts/budget.py build/signoff/sram16x16 build/signoff/sram_array`
+from the CI run of commit 3cdaa03 (`bash .ci/run` in a fresh clone with an
+empty HOME, 8 cores). A run's CPU time is taken as the wall time of its
+single-threaded ngspice run, from the writing of its deck to the last write of
+its log, so it grows when the machine is loaded. The planted faults' runs are
+not in the table.
 
 | Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |
 |---|---|---|---|---|---|
-| sram16x16 | column | 300 | not printed | 107.2 | 0.6 |
-| sram16x16 | current | 1 | 8,481 | 5.7 | 5.7 |
-| sram16x16 | hold_snm | 300 | not printed | 9.3 | 0.1 |
-| sram16x16 | leakage | 1 | 1,419 | 2.2 | 2.2 |
-| sram16x16 | march | 5 | 342,547 | 239.4 | 53.8 |
-| sram16x16 | pattern | 5 | 42,347 | 27.4 | 6.0 |
+| sram16x16 | column | 300 | not printed | 114.4 | 0.6 |
+| sram16x16 | current | 1 | 8,106 | 6.9 | 6.9 |
+| sram16x16 | hold_snm | 300 | not printed | 9.5 | 0.1 |
+| sram16x16 | leakage | 1 | 1,560 | 2.7 | 2.7 |
+| sram16x16 | march | 5 | 334,660 | 269.2 | 59.6 |
+| sram16x16 | pattern | 5 | 40,183 | 32.9 | 7.6 |
 | sram16x16 | power | 10 | 13,754 | 0.2 | 0.0 |
-| sram16x16 | read | 10 | 43,411 | 43.6 | 5.6 |
-| sram16x16 | retention | 4 | 8,543 | 16.1 | 8.5 |
-| sram16x16 | retention_snm | 300 | not printed | 3.8 | 0.0 |
-| sram16x16 | sa_offset | 150 | not printed | 7.9 | 0.1 |
-| sram16x16 | wakeup | 10 | 19,677 | 23.0 | 2.6 |
-| sram16x16 | write_margin | 300 | not printed | 9.3 | 0.1 |
-| sram_array | array_split | 10 | 8,301 | 9.4 | 1.3 |
-| all | all | 1406 | | 504.5 | |
+| sram16x16 | read | 10 | 38,631 | 31.9 | 3.7 |
+| sram16x16 | retention | 4 | 8,657 | 11.9 | 3.4 |
+| sram16x16 | retention_snm | 300 | not printed | 4.6 | 0.0 |
+| sram16x16 | sa_offset | 150 | not printed | 8.6 | 0.1 |
+| sram16x16 | wakeup | 10 | 19,916 | 26.3 | 3.0 |
+| sram16x16 | write | 10 | not printed | 0.3 | 0.0 |
+| sram16x16 | write_margin | 300 | not printed | 9.5 | 0.1 |
+| sram_array | array_split | 10 | 8,301 | 8.2 | 1.0 |
+| all | all | 1416 | | 537.2 | |
 
-The whole CI run took 71 minutes (4,269 s) on 8 cores. That is over the
+The whole CI run took 69 minutes (4,156 s) on 8 cores. That is over the
 60-minute bound of the plan and over the specification's aim of 30 minutes,
-and the march sets it: its five runs start after the read, cell,
-wake-up, leakage and current runs that the locked rows list before it, and
-each takes 42 to 54 minutes. The march is held to 35,000 iterations at one
-corner, and this is not met (60,790 at ss_cold, 63,181 at sf_hot, 66,888
-at fs_cold, 74,518 at tt, 77,170 at ff_hot); it stands in signoff/pending.
+and the march at ff_hot sets it: the five march runs start 8 to 11 minutes
+in, after the read, cell, wake-up, leakage and current runs that the locked
+rows list before it, and took 50 to 60 minutes each. The march is held to
+35,000 iterations at one corner, and this is not met (62,583 at ss_cold,
+63,482 at sf_hot, 64,513 at fs_cold, 71,093 at tt, 72,989 at ff_hot); it
+stands in signoff/pending. The planted faults, which ran alone for six
+minutes after every other run in the CI run of commit 2cda56f, took 9 s.
 
-The settings of every whole-macro deck were judged by their figures, on the
-read deck at tt and -40 C and on the march. Gear integration at reltol = 1e-3
-stays. A 1 ns maximum step alone saved 12% of the read's iterations and moved
-its figure by 0.35%, but together with reltol = 3e-3 it misread 32 bits;
-reltol = 3e-3 alone stopped the march, and trapezoidal integration stopped
-the march at ff_hot (doc/failures/loose_tolerance.md). The cost was cut
-instead by simulating less: the wake-up and retention testbenches start from
-an operating point in power-down and check every storage node after one
-timed read instead of reading 16 words back (the wake-up testbench took 102
-CPU-minutes over its ten runs in the first cut, 23 here, and the retention
-testbench 16 here against about 17 a run when it read the 16 words). The
-column testbench's runs take 12% to 21% fewer iterations than in the first
-cut, but its bitlines and wordlines now carry the extracted loads, and its
-300 runs took 107 CPU-minutes here against 94 in the first cut's CI run.
+Against the CI run of commit 2cda56f (71 minutes, 4,269 s), the changes
+below were made, each judged by its figures at every corner; the iteration
+counts are exact, while the CPU-minutes of the two runs differ also with the
+machine's load (the same march decks took 40 ms an iteration when run side
+by side outside CI, and 48 ms in this CI run).
+
+| Change | Effect |
+|---|---|
+| Bench inputs that hold one level are tied to their rail instead of driven by a kit buffer | 92 transistors fewer in the march deck; read figures moved by at most 0.25% |
+| Powered testbenches start from zero with PD high and wake at 1 ns, instead of powering up and taking a PD pulse from 1 to 8 ns; the first access is at 12 ns instead of 20 | read 8% to 14% fewer iterations, pattern 4% to 7%, current 4%; read figures moved by at most 0.25% |
+| The self-test reset is buffered (doc/failures/slow_self_test_reset.md), the march stops 16 ns earlier and takes a 0.2 ns maximum step | march iterations from 3% more (ss_cold) to 5.4% fewer (ff_hot); DONE within 8 ps of its earlier time at every corner |
+| The column testbench's offset search takes seven steps over +-64 mV instead of eight over +-128 mV, with the same 1 mV bracket | the worst sense margin stays at 435.9 mV |
+| The wake-up and retention testbenches carry a 1 POhm shunt on every node, since their operating points in power-down are singular at the floating read-stack nodes | the retention run at ss_cold and -40 C took 148 s instead of 508 s; wake-up times moved by at most 0.13%, and its iterations by -0.2% to +3.4% |
+| The write driver's planted fault is aimed at the write testbench's row instead of the whole-macro pattern at tt | the faults took 9 s instead of six minutes after the other runs |
+| `make check` runs the tests and the kit rules beside the sign-off | about a minute |
+
+The 0.2 ns maximum step of the march saved no iterations that could be told
+from the other changes. It stays because it is the setting with which the
+buffered march ran at all five corners; with the default step and without the
+buffer the march had passed, and with a larger step or looser truncation it
+stopped (doc/failures/loose_tolerance.md). Gear integration at reltol = 1e-3
+stays in every whole-macro deck. The cost that remains is the march's: about
+62,000 to 73,000 iterations of about 5,500 transistors. In the 150 ns run
+named above ngspice took 4.4 Newton iterations a time point and rejected one
+time point in five at the truncation test. In the first 80 ns of the same
+deck with a 1 ns maximum step, each active cycle took about 120 time points:
+about 20 at each clock edge and 70 in the 4.5 ns of the access, and only a few
+in the idle rest of the cycle.
 
 ## 8 Documents
 

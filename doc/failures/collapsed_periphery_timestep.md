@@ -15,6 +15,10 @@ stored states, with PD low at t = 0, and a PD pulse from 1 to 8 ns resets the
 periphery as at power-on. This also saves the operating point, which took more
 time than a 50 ns transient. The leakage bench, which needs the settled state
 in power-down, takes its operating point there and runs only 100 ns after it.
+Since commit 61654c9 the powered benches start from zero with PD already high,
+so the periphery begins collapsed at exactly 0 V rather than at an operating
+point, and PD falls at 1 ns; this passed at every corner in the CI run of
+commit 3cdaa03.
 
 The same stop came back in the CI run of the march at fs_cold, at 153.3 ns,
 again naming the clock buffer's internal node, with the periphery powered. A
