@@ -29,7 +29,9 @@ vvdda vdda 0 {vdda}
 * Phases in ns: write 1 at 0.5, precharge from 2.0 to 2.8, write 0 at 3.0.
 * Each write lasts 1.2 ns, shorter than the 1.27 ns write wordline pulse of the
 * macro at ff_hot, the shortest of the five corners. As in the column bench,
-* buf_1 drives WWL and WRP, about as strong as the row drivers of sram_decoder.
+* buf_1 drives WWL and WRP. At ss_cold this bench's write time is 0.62 ns; in
+* the macro's pattern deck at ss_cold a cell of word 3 crossed 0.6 V 0.24 ns
+* after its WWL did, so this driver makes the slower write.
 
 vpch  pch_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 2.0n {vdd} 2.1n 0 2.7n 0 2.8n {vdd})
 vwr   wr_s  0 pwl(0 0 0.5n 0 0.6n {vdd} 1.7n {vdd} 1.8n 0 3.0n 0 3.1n {vdd} 4.2n {vdd} 4.3n 0)
