@@ -281,7 +281,8 @@ def saves(lines):
 # 508 s run. A 1 POhm shunt on every node (1 fA at 1 V, far below the on currents that hold
 # each storage node) gave the same run, 0 errors, in 148 s. The wake-up and retention benches
 # carry it. The leakage bench does not, since its figure would take the shunts' current, and
-# neither does the march, whose operating point is about 2% of its run.
+# neither does the march, whose operating point is about 2% of its run
+# (doc/failures/singular_power_down_op.md).
 PD_SHUNT = " rshunt=1e15"
 
 
