@@ -130,22 +130,6 @@ xrep   rwlr pchb vdd 0 sae vdda vddp 0 sram_replica
 .ic v(xcell13.q)=0 v(xcell13.qb)={vdda}
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdda}
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdda}
-.ic v(xrep.xcell0.q)=0 v(xrep.xcell0.qb)={vdda}
-.ic v(xrep.xcell1.q)=0 v(xrep.xcell1.qb)={vdda}
-.ic v(xrep.xcell2.q)=0 v(xrep.xcell2.qb)={vdda}
-.ic v(xrep.xcell3.q)=0 v(xrep.xcell3.qb)={vdda}
-.ic v(xrep.xcell4.q)=0 v(xrep.xcell4.qb)={vdda}
-.ic v(xrep.xcell5.q)=0 v(xrep.xcell5.qb)={vdda}
-.ic v(xrep.xcell6.q)=0 v(xrep.xcell6.qb)={vdda}
-.ic v(xrep.xcell7.q)=0 v(xrep.xcell7.qb)={vdda}
-.ic v(xrep.xcell8.q)=0 v(xrep.xcell8.qb)={vdda}
-.ic v(xrep.xcell9.q)=0 v(xrep.xcell9.qb)={vdda}
-.ic v(xrep.xcell10.q)=0 v(xrep.xcell10.qb)={vdda}
-.ic v(xrep.xcell11.q)=0 v(xrep.xcell11.qb)={vdda}
-.ic v(xrep.xcell12.q)=0 v(xrep.xcell12.qb)={vdda}
-.ic v(xrep.xcell13.q)=0 v(xrep.xcell13.qb)={vdda}
-.ic v(xrep.xcell14.q)=0 v(xrep.xcell14.qb)={vdda}
-.ic v(xrep.xcell15.q)=0 v(xrep.xcell15.qb)={vdda}
 
 * ------------------------------------------------------------------------------
 * Read run, then the offset search

@@ -23,7 +23,7 @@ RULE = "* " + "-" * 78
 
 BLOCKS = ["sram_halfcell", "sram_bitcell", "sram_array", "sram_precharge", "sram_write_driver",
           "sram_sense_amp", "sram_dout", "sram_replica", "sram_decoder", "sram_wl_clamp",
-          "sram_control", "sram_power", "sram_flag", "sram16x16"]
+          "sram_register", "sram_control", "sram_power", "sram_flag", "sram16x16"]
 
 
 @dataclass
@@ -190,11 +190,9 @@ def presets(bench):
             nodes.append(f"v({true})={{{high_level if high else '0'}}} v({complement})={{{'0' if high else high_level}}}")
         for first in range(0, BITS, 4):
             lines.append(".ic " + " ".join(nodes[first:first + 4]))
-    replica = [f"v(xdut.xreplica.xcell{index}.q)={{{high_level}}} v(xdut.xreplica.xcell{index}.qb)=0" for index in range(WORDS)]
     latches = [f"v(xdut.xdout{bit}.q)=0 v(xdut.xdout{bit}.qb)={{vdd}}" for bit in range(BITS)]
-    for group in (replica, latches if bench.powered else []):
-        for first in range(0, len(group), 4):
-            lines.append(".ic " + " ".join(group[first:first + 4]))
+    for first in range(0, len(latches) if bench.powered else 0, 4):
+        lines.append(".ic " + " ".join(latches[first:first + 4]))
     return lines + [""]
 
 
@@ -460,8 +458,12 @@ def march_bench():
     # DONE rises one gate delay after edge 82 (821.5 ns): at 822.2 to 823.2 ns over the five
     # corners in the CI run of commit 2cda56f. DONE and PASS are read 4.5 ns after that edge.
     bench.stop = bench.edge(82) + 5.5
-    # The figure is pass or fail, and idle stretches between accesses may take 0.2 ns steps.
-    bench.tmax = "0.2n"
+    # The figure is pass or fail, and the idle rest of each cycle may take 1 ns steps.
+    bench.tmax = "1n"
+    # At ss_cold the 10 aF shunt of the other settled starts let the march stop with "Timestep
+    # too small" at the end of a write phase; 0.1 fF on every node ran it through
+    # (doc/failures/cold_march_timestep.md).
+    bench.options += " cshunt=1e-16"
     bench.strobe = False
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",

@@ -111,24 +111,18 @@ module sram_bist (
   // ----------------------------------------------------------------------------
 
   // The core samples an operation one edge after launch and its read data is
-  // compared on the edge after that.
-  logic read_pending;
-  logic read_expect;
+  // compared on the edge after that. A read never advances the address or the
+  // element, and write_phase is set exactly in the cycle after a read, so it
+  // marks the cycle whose closing edge takes the read data, and the element
+  // still gives the expected value.
   logic mismatch;
   logic fail;
 
-  assign mismatch = read_expect ? ~&DOUT : |DOUT;
+  assign mismatch = descending ? ~&DOUT : |DOUT;
 
   always_ff @(posedge gated_clock or negedge run)
-    if (!run) begin
-      read_pending <= 1'b0;
-      read_expect  <= 1'b0;
-      fail         <= 1'b0;
-    end else begin
-      read_pending <= test_enable & ~test_write;
-      read_expect  <= descending;
-      fail         <= fail | (read_pending & mismatch);
-    end
+    if (!run)                         fail <= 1'b0;
+    else if (write_phase & mismatch) fail <= 1'b1;
 
   // ----------------------------------------------------------------------------
   // Port multiplexer and status

@@ -2,27 +2,42 @@
 * sram_replica.sp: replica bitline timing the sense enable
 * ------------------------------------------------------------------------------
 
+* ------------------------------------------------------------------------------
+* Replica load cell
+* ------------------------------------------------------------------------------
+* A bitcell of the replica column with both wordlines low never changes state,
+* so it keeps only the three devices that touch its bitline, sized as in the
+* bitcell: the write access device of the true half, its storage side tied to
+* VDDA as a stored one, and the read stack of the other half, its data gate
+* tied to VSS as the stored one's complement. The storage inverters, which load
+* nothing on the bitline, are left out.
+
+.subckt sram_replica_load RBL VDDA VSS
+xpg  RBL VSS VDDA VSS sg13_lv_nmos w=0.30u l=0.13u   $ write access, WWL low, stored node at VDDA
+xra  RBL VSS rd   VSS sg13_lv_nmos w=0.30u l=0.13u   $ read access, RWL low
+xrd  rd  VSS VSS  VSS sg13_lv_nmos w=0.30u l=0.13u   $ read data, gated by the stored complement
+.ends sram_replica_load
+
 .subckt sram_replica RWLR PCHB CKEN CLAMP SAE VDDA VDDP VSS
 
 * replica bitline load
-* The cells hold random data with both wordlines low, so they only load rbl.
-* Their far bitline sits on VDDA.
-xcell0   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell1   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell2   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell3   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell4   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell5   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell6   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell7   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell8   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell9   rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell10  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell11  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell12  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell13  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell14  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
-xcell15  rbl  VDDA VSS  VSS  VDDA VSS sram_bitcell
+* Sixteen load cells, as many as a column holds.
+xload0   rbl  VDDA VSS  sram_replica_load
+xload1   rbl  VDDA VSS  sram_replica_load
+xload2   rbl  VDDA VSS  sram_replica_load
+xload3   rbl  VDDA VSS  sram_replica_load
+xload4   rbl  VDDA VSS  sram_replica_load
+xload5   rbl  VDDA VSS  sram_replica_load
+xload6   rbl  VDDA VSS  sram_replica_load
+xload7   rbl  VDDA VSS  sram_replica_load
+xload8   rbl  VDDA VSS  sram_replica_load
+xload9   rbl  VDDA VSS  sram_replica_load
+xload10  rbl  VDDA VSS  sram_replica_load
+xload11  rbl  VDDA VSS  sram_replica_load
+xload12  rbl  VDDA VSS  sram_replica_load
+xload13  rbl  VDDA VSS  sram_replica_load
+xload14  rbl  VDDA VSS  sram_replica_load
+xload15  rbl  VDDA VSS  sram_replica_load
 xwire  rbl  VSS  cparasitic c=15f                      $ drawn bitline beside a strap, 14.7 fF extracted
 xdwd   rbl  VSS  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u   $ stands in for the write driver drain
 xdsa   VDDP rbl  dtail VSS sg13_lv_nmos w=6.00u l=0.13u   $ sense amplifier input, source left floating as its tail

@@ -34,3 +34,31 @@ and a 1 ns step with trtol = 10 saved 21% at ff_hot. The stop at 22.3 ns
 had a design cause, the slow reset edge of the self-test logic
 (doc/failures/slow_self_test_reset.md); the march now takes a 0.2 ns maximum
 step with that edge buffered, and every other deck keeps the default step.
+
+Tried next on the first 102 ns of the march deck at tt (wake and nine
+cycles, 7,557 iterations with the 0.2 ns step of the time):
+
+- chgtol = 1e-13 and 3e-14 (default 1e-14) loosen the truncation test on
+  every node of small charge, which is every node of this macro. Both stopped
+  with "Timestep too small", at 2.7 ns and 33.8 ns. chgtol = 1e-15 doubled
+  the iterations (14,799).
+- A sine clock in place of the bench's pulse, to take away the pulse's four
+  breakpoints a cycle, stopped at 1.97 ns, while the slow input edge crossed
+  the bench's clock buffer during the wake. Slower pulse edges (0.3 ns)
+  took 2% more iterations than 0.1 ns ones.
+- itl4 = 5, 20, 40 and 100 gave the same count to the iteration, so the
+  Newton limit changed no step here; the time points that ngspice rejects,
+  one in five, are not cut by it. abstol = 1e-10, vntol = 1e-5, no cshunt
+  and rshunt = 1e12 moved the count by 1% or less.
+- A 1 ns maximum step took 5.6% fewer iterations than 0.2 ns over these
+  102 ns. The march now takes it (see the README's budget section for its
+  runs at every corner).
+
+Cause: as above; the time points sit on the clock edges (about 23 each,
+rising and falling, in every cycle, accessed or not) and in the access, at
+4.7 Newton iterations each, and what cuts them also loses edges.
+
+Fix: the cost was cut in the circuit instead: 472 fewer transistors in the
+march deck (light input registers, replica load cells that keep only their
+bitline devices, and a self-test compare without its two pipeline
+registers).
