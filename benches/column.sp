@@ -85,8 +85,9 @@ xlsep vddp sae  vddp vddp sg13_lv_pmos w=30u   l=0.13u ng=30   $ 15 sets of four
 * Column
 * ------------------------------------------------------------------------------
 * The other cells hold 0, so their read stacks leak onto BL, the side that must
-* stay high when a 1 is read. Every cell, the replica's too, starts from a set
-* state, because an operating point can leave a symmetric cell metastable.
+* stay high when a 1 is read. Every cell starts from a set state, because an
+* operating point can leave a symmetric cell metastable; the replica's load
+* cells hold theirs by their ties.
 
 xpre   bl blb pchb vdda sram_precharge
 xwrite bl blb d wrp vddp 0 sram_write_driver
