@@ -23,7 +23,7 @@ RULE = "* " + "-" * 78
 
 BLOCKS = ["sram_halfcell", "sram_bitcell", "sram_array", "sram_precharge", "sram_write_driver",
           "sram_sense_amp", "sram_dout", "sram_replica", "sram_decoder", "sram_wl_clamp",
-          "sram_register", "sram_control", "sram_power", "sram_flag", "sram16x16"]
+          "sram_control", "sram_power", "sram_flag", "sram16x16"]
 
 
 @dataclass
@@ -458,12 +458,10 @@ def march_bench():
     # DONE rises one gate delay after edge 82 (821.5 ns): at 822.2 to 823.2 ns over the five
     # corners in the CI run of commit 2cda56f. DONE and PASS are read 4.5 ns after that edge.
     bench.stop = bench.edge(82) + 5.5
-    # The figure is pass or fail, and the idle rest of each cycle may take 1 ns steps.
-    bench.tmax = "1n"
-    # At ss_cold the 10 aF shunt of the other settled starts let the march stop with "Timestep
-    # too small" at the end of a write phase; 0.1 fF on every node ran it through
+    # The figure is pass or fail, and idle stretches between accesses may take 0.2 ns steps.
+    # Larger steps, and a design with lighter registers, stopped the march at some corner
     # (doc/failures/cold_march_timestep.md).
-    bench.options += " cshunt=1e-16"
+    bench.tmax = "0.2n"
     bench.strobe = False
     bench.extra = [f"meas tran pass_level find v(pass) at={bench.stop - 1.0:.3f}n",
                    f"meas tran done_level find v(done) at={bench.stop - 1.0:.3f}n",

@@ -68,15 +68,9 @@ The table lists every finding with its severity and its fix.
        timed by nothing, with 50 to 120 ps of hold margin at ff.
      - minor
      - The flow will constrain the self-test outputs with a minimum output
-       delay (see C3 for its sign). The core's address, data and write
-       registers are now light registers (spice/sram_register.sp) whose
-       input gate closes one inverter delay after their clock.
+       delay (see C3 for its sign).
      - bist_flow hold slack, not built yet. The march at ff, 1.32 V, -40 C
-       is a case of the crossings run (doc/crossings.md). On the first
-       200 ns of that deck (the design of commit b6d9e12, with the march's
-       earlier 10 aF node shunt and a 1 ns step), ADDR0 and ADDR1 of the core changed 219 to 230 ps
-       after the local clock of their registers fell, at every one of the
-       13 edges that changed them.
+       is a case of the crossings run (doc/crossings.md).
    * - R5
      - A wake-up bench with a short power-down never wakes from a collapsed
        periphery.

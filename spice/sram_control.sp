@@ -15,38 +15,35 @@
 * at any phase of CLK passes no runt edge.
 
 xgate   gclk CLK CKEN VSS VDDP VSS sg13g2_slgcp_1
-xtree   rclk gclk VDDP VSS sg13g2_buf_4                $ 22 register clocks, 2.3 um of gate each
+xtree   rclk gclk VDDP VSS sg13g2_buf_4                $ 22 register clocks
 xcwire  rclk VSS cparasitic c=10f                      $ clock wire across the registers
 
 * ------------------------------------------------------------------------------
 * Input registers
 * ------------------------------------------------------------------------------
-* The access flag is the kit's resettable flip-flop, cleared by its own phase
-* end. Write enable, address and data go into light registers without reset
-* (sram_register.sp): until the flag is set nothing reads them.
 
 xren   act  rclk EN    actrb VDDP VSS sg13g2_dfrbpq_1   $ access flag, cleared by its own phase end
-xrwe   wer  rclk WE    VDDP VSS sram_register
-xra0   A0   rclk ADDR0 VDDP VSS sram_register
-xra1   A1   rclk ADDR1 VDDP VSS sram_register
-xra2   A2   rclk ADDR2 VDDP VSS sram_register
-xra3   A3   rclk ADDR3 VDDP VSS sram_register
-xrd0   D0   rclk DIN0  VDDP VSS sram_register
-xrd1   D1   rclk DIN1  VDDP VSS sram_register
-xrd2   D2   rclk DIN2  VDDP VSS sram_register
-xrd3   D3   rclk DIN3  VDDP VSS sram_register
-xrd4   D4   rclk DIN4  VDDP VSS sram_register
-xrd5   D5   rclk DIN5  VDDP VSS sram_register
-xrd6   D6   rclk DIN6  VDDP VSS sram_register
-xrd7   D7   rclk DIN7  VDDP VSS sram_register
-xrd8   D8   rclk DIN8  VDDP VSS sram_register
-xrd9   D9   rclk DIN9  VDDP VSS sram_register
-xrd10  D10  rclk DIN10 VDDP VSS sram_register
-xrd11  D11  rclk DIN11 VDDP VSS sram_register
-xrd12  D12  rclk DIN12 VDDP VSS sram_register
-xrd13  D13  rclk DIN13 VDDP VSS sram_register
-xrd14  D14  rclk DIN14 VDDP VSS sram_register
-xrd15  D15  rclk DIN15 VDDP VSS sram_register
+xrwe   wer  rclk WE    RSTB  VDDP VSS sg13g2_dfrbpq_1
+xra0   A0   rclk ADDR0 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xra1   A1   rclk ADDR1 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xra2   A2   rclk ADDR2 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xra3   A3   rclk ADDR3 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd0   D0   rclk DIN0  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd1   D1   rclk DIN1  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd2   D2   rclk DIN2  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd3   D3   rclk DIN3  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd4   D4   rclk DIN4  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd5   D5   rclk DIN5  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd6   D6   rclk DIN6  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd7   D7   rclk DIN7  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd8   D8   rclk DIN8  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd9   D9   rclk DIN9  RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd10  D10  rclk DIN10 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd11  D11  rclk DIN11 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd12  D12  rclk DIN12 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd13  D13  rclk DIN13 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd14  D14  rclk DIN14 RSTB  VDDP VSS sg13g2_dfrbpq_1
+xrd15  D15  rclk DIN15 RSTB  VDDP VSS sg13g2_dfrbpq_1
 
 * ------------------------------------------------------------------------------
 * Phase timing

@@ -51,14 +51,15 @@ cycles, 7,557 iterations with the 0.2 ns step of the time):
   one in five, are not cut by it. abstol = 1e-10, vntol = 1e-5, no cshunt
   and rshunt = 1e12 moved the count by 1% or less.
 - A 1 ns maximum step took 5.6% fewer iterations than 0.2 ns over these
-  102 ns. The march now takes it (see the README's budget section for its
-  runs at every corner).
+  102 ns. Whole marches with it and with lighter registers took 2% to 4%
+  fewer iterations than the earlier design with the 0.2 ns step at the
+  corners where they ran through, and stopped at others
+  (doc/failures/cold_march_timestep.md).
 
 Cause: as above; the time points sit on the clock edges (about 23 each,
 rising and falling, in every cycle, accessed or not) and in the access, at
 4.7 Newton iterations each, and what cuts them also loses edges.
 
-Fix: the cost was cut in the circuit instead: 472 fewer transistors in the
-march deck (light input registers, replica load cells that keep only their
-bitline devices, and a self-test compare without its two pipeline
-registers).
+Fix: the march keeps its 0.2 ns step. The cost was cut where it did not touch
+the march's numerics: the replica load cells keep only their bitline devices,
+which took the column testbench's run from 14.8 s to 9.2 s at tt.
