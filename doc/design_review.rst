@@ -214,13 +214,19 @@ The table lists every finding with its severity and its fix.
        power-down and wake at 1 ns, the self-test reset was buffered, the
        offset search takes seven steps, the power-down operating points
        carry a 1 POhm shunt, and the write driver's fault is aimed at its own
-       short bench. Looser solver settings were tried and rejected
-       (doc/failures/loose_tolerance.md).
-     - The budget table of the README, from the CI run of commit 3cdaa03:
-       537 CPU-minutes and 69 minutes on 8 cores, the march 269 CPU-minutes
-       with 50 to 60 minutes a run (62,583 to 72,989 iterations). This is
-       still open: CI is over its 60-minute bound, and the march over 35,000
-       iterations.
+       short bench. Then the replica's load cells were cut to the three
+       devices each that touch its bitline, and the self-test compare lost
+       its two pipeline registers. Looser solver settings, larger steps and
+       lighter input registers were tried and taken out again
+       (doc/failures/loose_tolerance.md,
+       doc/failures/cold_march_timestep.md).
+     - The budget table of the README, from the CI run of commit f41d3ce:
+       383 CPU-minutes and 52 minutes on 8 cores, the march 197
+       CPU-minutes with 37 to 42 minutes a run (63,290 to 72,980
+       iterations); 537 CPU-minutes and 69 minutes in that of commit
+       3cdaa03. CI is under its 60-minute bound; the march's 35,000
+       iterations and the plan's aim of 30 minutes and 250 CPU-minutes are
+       not met.
    * - C1
      - CLK edges between ready and t_PDCLK, with EN left high, find the
        clock gate open and write a word.

@@ -42,9 +42,9 @@ module sram_bist (
 
   // Every march register is reset by the synchroniser output, so the march
   // leaves reset just after a clock edge and starts at word 0. That output
-  // also selects the 22 port multiplexers: a fanout of 41, which a minimum
-  // flip-flop ramps in about a nanosecond, through the reset thresholds of ten
-  // registers. A kit buffer drives it.
+  // also selects the 22 port multiplexers: a fanout of 38 cells, which a
+  // minimum flip-flop ramps in about a nanosecond, through the reset thresholds
+  // of eight registers. A kit buffer drives it.
   sg13g2_buf_4 run_buffer (
       .X (run),
       .A (test_sync[1])

@@ -123,7 +123,7 @@ scripts/plot_layout.py build/layout/sram_array.gds`.
 ## 4 Results
 
 The table below gives the worst figure of each row over its corners,
-temperatures and samples, from `signoff run` in the CI run of commit 3cdaa03
+temperatures and samples, from `signoff run` in the CI run of commit f41d3ce
 (`bash .ci/run` in a fresh clone; the tables are build/signoff/NAME/spec/
 table.md). The whole-macro rows simulate the array from its extracted
 netlist, with the periphery and the replica column as schematics. The cell,
@@ -135,13 +135,13 @@ ones where the array sets them. No figure comes from the model yet.
 | Read access, clock to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array |
 | Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples |
 | Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples |
-| Wake-up, PD falling to first correct read | at most 20 ns | 14.61 ns | ss_cold, -40 C | extracted array |
-| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.594 uA | ff_hot | extracted array |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.8 uA | tt | extracted array |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array |
 | March of 80 operations | passes | passes at every corner | every corner | extracted array |
 | Pattern of four words, typical | 0 errors | 0 | tt | extracted array |
 | Pattern of four words | 0 errors | 0 | every corner | extracted array |
-| Sense margin, split at SAE minus own offset | at least 0 mV | 435.9 mV | sf_hot, 85 C | schematic, 30 samples |
+| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples |
 | Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples |
 | Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic |
 | Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples |
@@ -153,13 +153,26 @@ ones where the array sets them. No figure comes from the model yet.
 | Self-test bench, reset test, flow | | not built | | |
 
 The leakage testbench stores eight ones and eight zeros in every column. The
-same deck with other data, run outside CI at ff_hot (doc/crossings.md), gave
-0.562 uA with all zeros or all ones and 0.586 uA with four ones in every
-column, and 2 us of power-down instead of 100 ns changed the figure by less
-than 0.01%. In power-down VDDP sits at 0.2 mV and DONE and PASS below 0.1 mV.
-The array's configuration passes DRC and LVS, and its split row is met at
-every corner. The items still open are listed in signoff/pending, which CI
-prints.
+same deck with other data, run outside CI at ff_hot on commit 82602c9
+(doc/crossings.md), gave 0.562 uA with all zeros or all ones and 0.586 uA
+with four ones in every column, and 2 us of power-down instead of 100 ns
+changed the figure by less than 0.01%. The mixed columns now give 0.560 uA
+(0.594 uA in the CI run of commit 3cdaa03); of the two changes since, only
+the replica's load cells, which no longer carry storage inverters on VDDA,
+touch a supply that is on in power-down. In power-down VDDP sits at 0.2 mV and DONE
+and PASS below 0.1 mV. The array's configuration passes DRC and LVS, and its
+split row is met at every corner. The items still open are listed in
+signoff/pending, which CI prints.
+
+The sense margin's worst moved from 435.9 mV in the CI run of commit 3cdaa03
+to 395.1 mV, both at sf_hot and 85 C. The likely cause is the replica's load
+cells: the replica's discharge stacks and detector follow them in its
+netlist, and with 112 devices fewer ahead of them they take other mismatch
+values at the same fixed seeds; without mismatch the SAE delay of the column
+testbench at tt moved by 0.03 ps (452.89 to 452.92 ps). In one of the 300
+column runs (ss_cold, -40 C, sample 24) one operating point converged only
+through ngspice's transient fallback, which signoff notes; that run's figures
+(margin 571.1 mV, column_ok 1) lie among the others.
 
 The write time row is the write driver's own testbench (benches/write.sp): one
 column with the extracted loads writes a 1 and then a 0 into its cell, with a
@@ -172,7 +185,9 @@ write time is printed.
 
 The crossings in doc/crossings.md ran outside CI on the commits named there.
 Those before commit 61654c9 ran without the buffer on the self-test reset and
-with the earlier start of the powered testbenches (section 7).
+with the earlier start of the powered testbenches, and none has run since the
+replica's load cells and the shorter self-test compare of commit f41d3ce
+(section 7); signoff/pending lists them as not run again.
 
 Figure 3 shows a read of word 0 at tt and -40 C, made by
 `python3 scripts/plot_read.py build/signoff/sram16x16/spec/read/tt_temp_-40 doc/read_tt.png`
@@ -224,13 +239,13 @@ matplotlib`), which CI does not use.
 
 Every whole-macro testbench prints ngspice's transient iteration count
 (`Transient iterations`) in its run log. The macro with its bench buffers has
-about 5,500 transistors in the march deck, 886 of them in the self-test logic,
-and with the extracted array one iteration cost 40 to 48 ms on a loaded
-machine, almost all of it in the device models (86% of the transient of a
-150 ns run of the march deck of commit 2cda56f at tt was spent loading the
-devices). The table below is made by
+5,212 transistors in the march deck without the bench's buffers, 820 of
+them in the self-test logic, and
+with the extracted array almost all of an iteration's cost is in the device
+models (86% of the transient of a 150 ns run of the march deck of commit
+2cda56f at tt was spent loading the devices). The table below is made by
 `python3 scripts/budget.py build/signoff/sram16x16 build/signoff/sram_array`
-from the CI run of commit 3cdaa03 (`bash .ci/run` in a fresh clone with an
+from the CI run of commit f41d3ce (`bash .ci/run` in a fresh clone with an
 empty HOME, 8 cores). A run's CPU time is taken as the wall time of its
 single-threaded ngspice run, from the writing of its deck to the last write of
 its log, so it grows when the machine is loaded. The planted faults' runs are
@@ -238,38 +253,63 @@ not in the table.
 
 | Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |
 |---|---|---|---|---|---|
-| sram16x16 | column | 300 | not printed | 114.4 | 0.6 |
-| sram16x16 | current | 1 | 8,106 | 6.9 | 6.9 |
-| sram16x16 | hold_snm | 300 | not printed | 9.5 | 0.1 |
-| sram16x16 | leakage | 1 | 1,560 | 2.7 | 2.7 |
-| sram16x16 | march | 5 | 334,660 | 269.2 | 59.6 |
-| sram16x16 | pattern | 5 | 40,183 | 32.9 | 7.6 |
-| sram16x16 | power | 10 | 13,754 | 0.2 | 0.0 |
-| sram16x16 | read | 10 | 38,631 | 31.9 | 3.7 |
-| sram16x16 | retention | 4 | 8,657 | 11.9 | 3.4 |
-| sram16x16 | retention_snm | 300 | not printed | 4.6 | 0.0 |
-| sram16x16 | sa_offset | 150 | not printed | 8.6 | 0.1 |
-| sram16x16 | wakeup | 10 | 19,916 | 26.3 | 3.0 |
+| sram16x16 | column | 300 | not printed | 56.6 | 0.3 |
+| sram16x16 | current | 1 | 8,044 | 4.6 | 4.6 |
+| sram16x16 | hold_snm | 300 | not printed | 10.1 | 0.1 |
+| sram16x16 | leakage | 1 | 1,560 | 1.9 | 1.9 |
+| sram16x16 | march | 5 | 336,357 | 197.2 | 42.8 |
+| sram16x16 | pattern | 5 | 40,049 | 24.3 | 5.5 |
+| sram16x16 | power | 10 | 13,754 | 0.1 | 0.0 |
+| sram16x16 | read | 10 | 38,320 | 30.2 | 3.6 |
+| sram16x16 | retention | 4 | 8,601 | 9.8 | 2.6 |
+| sram16x16 | retention_snm | 300 | not printed | 3.7 | 0.0 |
+| sram16x16 | sa_offset | 150 | not printed | 7.7 | 0.1 |
+| sram16x16 | wakeup | 10 | 19,726 | 20.0 | 2.3 |
 | sram16x16 | write | 10 | not printed | 0.3 | 0.0 |
-| sram16x16 | write_margin | 300 | not printed | 9.5 | 0.1 |
-| sram_array | array_split | 10 | 8,301 | 8.2 | 1.0 |
-| all | all | 1416 | | 537.2 | |
+| sram16x16 | write_margin | 300 | not printed | 8.8 | 0.1 |
+| sram_array | array_split | 10 | 8,301 | 7.9 | 1.2 |
+| all | all | 1416 | | 383.3 | |
 
-The whole CI run took 69 minutes (4,156 s) on 8 cores. That is over the
-60-minute bound of the plan and over the specification's aim of 30 minutes,
-and the march at ff_hot sets it: the five march runs start 8 to 11 minutes
-in, after the read, cell, wake-up, leakage and current runs that the locked
-rows list before it, and took 50 to 60 minutes each. The march is held to
-35,000 iterations at one corner, and this is not met (62,583 at ss_cold,
-63,482 at sf_hot, 64,513 at fs_cold, 71,093 at tt, 72,989 at ff_hot); it
-stands in signoff/pending. The planted faults, which ran alone for six
-minutes after every other run in the CI run of commit 2cda56f, took 9 s.
+The whole CI run took 52 minutes (3,094 s) on 8 cores, under the 60-minute
+bound of the plan and over the specification's aim of 30 minutes and 250
+CPU-minutes. The march sets it: its five runs started 8 to 10 minutes in,
+after the runs of the locked rows listed before it, and took 37 to 42 minutes
+each (63,290 at ss_cold, 63,631 at sf_hot, 64,682 at fs_cold, 71,774 at tt
+and 72,980 at ff_hot iterations, about 34 ms an iteration). The march is held
+to 35,000 iterations at one corner, and this is not met; it stands in
+signoff/pending. The planted faults took 5 s after the other runs.
 
-Against the CI run of commit 2cda56f (71 minutes, 4,269 s), the changes
+Against the CI run of commit 3cdaa03 (69 minutes, 537 CPU-minutes), two
+changes were made to the circuit, each judged by its figures at every corner
+in this run. The iteration counts compare exactly; the CPU-minutes also
+follow the machine, which ran the march decks at 48 ms an iteration in that
+run and at about 34 ms in this one, with about 3% fewer transistors. With
+both changes the march took from 0.01% fewer (ff_hot) to 1.1% more (ss_cold)
+iterations than in that run, and DONE rose at 822.2 to 823.1 ns over the five
+corners (822.2 to 823.2 ns in the CI run of commit 2cda56f).
+
+| Change | Effect |
+|---|---|
+| The replica's 16 load cells keep only the three devices each that touch its bitline (write access, read access, read data), tied as a stored one, in place of whole bitcells | 112 transistors fewer in every deck with the replica; one column run at tt took 9.2 s instead of 14.8 s outside CI, and the column testbench 56.6 CPU-minutes instead of 114.4 in CI; SAE at tt without mismatch moved by 0.03 ps; leakage 0.560 uA instead of 0.594 uA; the sense margin's worst 395.1 mV instead of 435.9 mV (section 4) |
+| The self-test compare takes its read cycle from write_phase and its expected value from the element, in place of two pipeline registers | 66 transistors fewer in the self-test logic (886 to 820) |
+
+Tried and taken out again, with their notes in doc/failures/:
+
+- Light input registers (an 18-transistor static register in place of 21 of
+  the kit's 32-transistor flip-flops, 472 transistors fewer with the two
+  changes above) with a 1 ns maximum step in the march: the march took 2% to
+  4% fewer iterations where it ran through, but stopped with "Timestep too
+  small" at ss_cold, at sf_hot once its node shunt was raised to 0.1 fF, and
+  in the crossing at ff_cold (cold_march_timestep.md).
+- chgtol raised to 3e-14 or 1e-13, a sine clock, slower clock edges, itl4,
+  abstol, vntol, gmin and node shunts, on the first 62 to 300 ns of the march
+  (loose_tolerance.md): none cut the iterations without stopping a run.
+
+Earlier, against the CI run of commit 2cda56f (71 minutes, 4,269 s), the changes
 below were made, each judged by its figures at every corner; the iteration
 counts are exact, while the CPU-minutes of the two runs differ also with the
 machine's load (the same march decks took 40 ms an iteration when run side
-by side outside CI, and 48 ms in this CI run).
+by side outside CI, and 48 ms in the CI run of commit 3cdaa03).
 
 | Change | Effect |
 |---|---|
@@ -287,7 +327,7 @@ buffered march ran at all five corners; with the default step and without the
 buffer the march had passed, and with a larger step or looser truncation it
 stopped (doc/failures/loose_tolerance.md). Gear integration at reltol = 1e-3
 stays in every whole-macro deck. The cost that remains is the march's: about
-62,000 to 73,000 iterations of about 5,500 transistors. In the 150 ns run
+63,000 to 73,000 iterations of 5,212 transistors. In the 150 ns run
 named above ngspice took 4.4 Newton iterations a time point and rejected one
 time point in five at the truncation test. In the first 80 ns of the same
 deck with a 1 ns maximum step, each active cycle took about 120 time points:
