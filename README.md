@@ -152,14 +152,14 @@ ones where the array sets them. No figure comes from the model yet.
 | Model against extracted array | within 15% | not built | | |
 | Self-test bench, reset test, flow | | not built | | |
 
-The leakage testbench stores eight ones and eight zeros in every column. The
-same deck with other data, run outside CI at ff_hot on commit 82602c9
-(doc/crossings.md), gave 0.562 uA with all zeros or all ones and 0.586 uA
-with four ones in every column, and 2 us of power-down instead of 100 ns
-changed the figure by less than 0.01%. The mixed columns now give 0.560 uA
-(0.594 uA in the CI run of commit 3cdaa03); of the two changes since, only
-the replica's load cells, which no longer carry storage inverters on VDDA,
-touch a supply that is on in power-down. In power-down VDDP sits at 0.2 mV and DONE
+The leakage testbench stores eight ones and eight zeros in every column, and
+gives 0.560 uA (0.594 uA in the CI run of commit 3cdaa03; of the two changes
+since, only the replica's load cells, which no longer carry storage inverters
+on VDDA, touch a supply that is on in power-down). The same deck with other
+data, run outside CI at ff_hot on commit a23ee9b (doc/crossings.md), gave
+0.528 uA with all zeros or all ones and 0.552 uA with four ones in every
+column, and 2 us of power-down instead of 100 ns changed the figure by 0.012%.
+In power-down VDDP sits at 0.2 mV and DONE
 and PASS below 0.1 mV. The array's configuration passes DRC and LVS, and its
 split row is met at every corner. The items still open are listed in
 signoff/pending, which CI prints.
@@ -183,11 +183,12 @@ commit 2cda56f, with the wordline and write phase widths added as measures). The
 its data swapped fails this row: its cell never takes the written state, so no
 write time is printed.
 
-The crossings in doc/crossings.md ran outside CI on the commits named there.
-Those before commit 61654c9 ran without the buffer on the self-test reset and
-with the earlier start of the powered testbenches, and none has run since the
-replica's load cells and the shorter self-test compare of commit f41d3ce
-(section 7); signoff/pending lists them as not run again.
+The crossings in doc/crossings.md ran outside CI on commit a23ee9b, the
+design of the CI run above, and every row they hold is met. The five march
+crossings (ff_cold, ss_hot, sf_cold, fs_hot, tt_cold) have not run on this
+design: they had passed on commit 82602c9, and with the light registers that
+were taken out again the one at ff_cold stopped (section 7). signoff/pending
+lists them.
 
 Figure 3 shows a read of word 0 at tt and -40 C, made by
 `python3 scripts/plot_read.py build/signoff/sram16x16/spec/read/tt_temp_-40 doc/read_tt.png`

@@ -10,55 +10,45 @@ case that did not run is recorded with the end of its log.
 
 ## march at ff_cold (fast, high supply and cold)
 
-Commit 82602c9.
+Commit no commit.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 | 1 |  | ff_cold temp=-40.0 | 1 | 1 | met on the schematic |
+Not complete (not run).
 
 ## march at ss_hot (other temperature end)
 
-Commit 82602c9.
+Commit no commit.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 | 1 |  | ss_hot temp=85.0 | 1 | 1 | met on the schematic |
+Not complete (not run).
 
 ## march at sf_cold (other temperature end)
 
-Commit 82602c9.
+Commit no commit.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 | 1 |  | sf_cold temp=-40.0 | 1 | 1 | met on the schematic |
+Not complete (not run).
 
 ## march at fs_hot (other temperature end)
 
-Commit 82602c9.
+Commit no commit.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 | 1 |  | fs_hot temp=85.0 | 1 | 1 | met on the schematic |
+Not complete (not run).
 
 ## march at tt_cold (other temperature end)
 
-Commit 82602c9.
+Commit no commit.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 | 1 |  | tt_cold temp=-40.0 | 1 | 1 | met on the schematic |
+Not complete (not run).
 
 ## read at ff_lowv_hot (fast and hot at low supply)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock to valid data, extracted array | at most 5 | 2.4148 | ns | ff_lowv_hot temp=85.0 | 2.4148 | 2.4148 | met on the schematic |
+| Read access, clock to valid data, extracted array | at most 5 | 2.4167 | ns | ff_lowv_hot temp=85.0 | 2.4167 | 2.4167 | met on the schematic |
 
 ## pattern at ff_lowv_hot (fast and hot at low supply)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,15 +57,15 @@ Commit 82602c9.
 
 ## wakeup at ff_lowv_hot (fast and hot at low supply)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Power-down release to first correct read, data retained | at most 20 | 12.902 | ns | ff_lowv_hot temp=85.0 | 12.902 | 12.902 | met on the schematic |
+| Power-down release to first correct read, data retained | at most 20 | 12.913 | ns | ff_lowv_hot temp=85.0 | 12.913 | 12.913 | met on the schematic |
 
 ## power at ff_lowv_hot (fast and hot at low supply)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,16 +73,16 @@ Commit 82602c9.
 
 ## column at ff_lowv_hot (fast and hot at low supply, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 474.66 | mV | ff_lowv_hot temp=85.0, 3sigma of 30 samples | 474.66 | 597.47 | met on the schematic |
+| Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 436.2 | mV | ff_lowv_hot temp=85.0, 3sigma of 30 samples | 436.2 | 629.91 | met on the schematic |
 | Column reads 0 and 1 and writes both states, every sample | at least 1 | 1 |  | ff_lowv_hot temp=85.0 sample 1 | 1 | 1 | met on the schematic |
 
 ## write at ff_lowv_hot (fast and hot at low supply)
 
-Commit 61654c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -100,7 +90,7 @@ Commit 61654c9.
 
 ## sa_offset at ff_lowv_hot (fast and hot at low supply, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +98,7 @@ Commit 82602c9.
 
 ## hold_snm at ff_lowv_hot (fast and hot at low supply, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +106,7 @@ Commit 82602c9.
 
 ## write_margin at ff_lowv_hot (fast and hot at low supply, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -124,7 +114,7 @@ Commit 82602c9.
 
 ## retention_snm at ff_lowv_hot (fast and hot at low supply, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -132,41 +122,41 @@ Commit 82602c9.
 
 ## read at ff_wcs_hot (fast devices with slow wires)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock to valid data, extracted array | at most 5 | 1.7329 | ns | ff_wcs_hot temp=85.0 | 1.7329 | 1.7329 | met on the schematic |
+| Read access, clock to valid data, extracted array | at most 5 | 1.7374 | ns | ff_wcs_hot temp=85.0 | 1.7374 | 1.7374 | met on the schematic |
 
 ## column at ff_wcs_hot (fast devices with slow wires, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 551.41 | mV | ff_wcs_hot temp=85.0, 3sigma of 30 samples | 551.41 | 679.44 | met on the schematic |
+| Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 517.67 | mV | ff_wcs_hot temp=85.0, 3sigma of 30 samples | 517.67 | 708.5 | met on the schematic |
 | Column reads 0 and 1 and writes both states, every sample | at least 1 | 1 |  | ff_wcs_hot temp=85.0 sample 1 | 1 | 1 | met on the schematic |
 
 ## read at ss_bcs_cold (slow devices with fast wires)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock to valid data, extracted array | at most 5 | 4.0665 | ns | ss_bcs_cold temp=-40.0 | 4.0665 | 4.0665 | met on the schematic |
+| Read access, clock to valid data, extracted array | at most 5 | 4.0732 | ns | ss_bcs_cold temp=-40.0 | 4.0732 | 4.0732 | met on the schematic |
 
 ## column at ss_bcs_cold (slow devices with fast wires, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 501.38 | mV | ss_bcs_cold temp=-40.0, 3sigma of 30 samples | 501.38 | 689.84 | met on the schematic |
+| Bitline split at SAE minus the same sample's sense amplifier offset | at least 0 | 453.63 | mV | ss_bcs_cold temp=-40.0, 3sigma of 30 samples | 453.63 | 725.51 | met on the schematic |
 | Column reads 0 and 1 and writes both states, every sample | at least 1 | 1 |  | ss_bcs_cold temp=-40.0 sample 1 | 1 | 1 | met on the schematic |
 
 ## write at ff_wcs_hot (fast devices with slow wires)
 
-Commit 61654c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -174,7 +164,7 @@ Commit 61654c9.
 
 ## write at ss_bcs_cold (slow devices with fast wires)
 
-Commit 61654c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -182,31 +172,31 @@ Commit 61654c9.
 
 ## read at sf_cold (sf at -40 C)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock to valid data, extracted array | at most 5 | 3.1754 | ns | sf_cold temp=-40.0 | 3.1754 | 3.1754 | met on the schematic |
+| Read access, clock to valid data, extracted array | at most 5 | 3.1795 | ns | sf_cold temp=-40.0 | 3.1795 | 3.1795 | met on the schematic |
 
 ## read at fs_hot (fs at 85 C)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock to valid data, extracted array | at most 5 | 3.1951 | ns | fs_hot temp=85.0 | 3.1951 | 3.1951 | met on the schematic |
+| Read access, clock to valid data, extracted array | at most 5 | 3.1989 | ns | fs_hot temp=85.0 | 3.1989 | 3.1989 | met on the schematic |
 
 ## read at ss_hot (ss at 85 C)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock to valid data, extracted array | at most 5 | 4.1012 | ns | ss_hot temp=85.0 | 4.1012 | 4.1012 | met on the schematic |
+| Read access, clock to valid data, extracted array | at most 5 | 4.1017 | ns | ss_hot temp=85.0 | 4.1017 | 4.1017 | met on the schematic |
 
 ## sa_offset at sf_cold (sf at -40 C, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -214,7 +204,7 @@ Commit 82602c9.
 
 ## sa_offset at fs_hot (fs at 85 C, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -222,7 +212,7 @@ Commit 82602c9.
 
 ## sa_offset at ss_hot (ss at 85 C, 30 samples)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -230,7 +220,7 @@ Commit 82602c9.
 
 ## pattern at tt_cold (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -239,7 +229,7 @@ Commit 82602c9.
 
 ## pattern at tt_hot (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -248,7 +238,7 @@ Commit 82602c9.
 
 ## pattern at ss_hot (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -257,7 +247,7 @@ Commit 82602c9.
 
 ## pattern at ff_cold (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -266,7 +256,7 @@ Commit 82602c9.
 
 ## pattern at sf_cold (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -275,7 +265,7 @@ Commit 82602c9.
 
 ## pattern at fs_hot (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -284,75 +274,75 @@ Commit 82602c9.
 
 ## current at tt_cold (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current at 50 MHz, alternating reads and writes | at most 200 | 125.01 | uA | tt_cold temp=-40.0 | 125.01 | 125.01 | met on the schematic |
+| Supply current at 50 MHz, alternating reads and writes | at most 200 | 124.8 | uA | tt_cold temp=-40.0 | 124.8 | 124.8 | met on the schematic |
 
 ## current at tt_hot (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current at 50 MHz, alternating reads and writes | at most 200 | 127.84 | uA | tt_hot temp=85.0 | 127.84 | 127.84 | met on the schematic |
+| Supply current at 50 MHz, alternating reads and writes | at most 200 | 127.66 | uA | tt_hot temp=85.0 | 127.66 | 127.66 | met on the schematic |
 
 ## leakage at ff_cold (other temperature end)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Power-down leakage of the whole macro | at most 1 | 0.02416 | uA | ff_cold temp=-40.0 | 0.02416 | 0.02416 | met on the schematic |
+| Power-down leakage of the whole macro | at most 1 | 0.022836 | uA | ff_cold temp=-40.0 | 0.022836 | 0.022836 | met on the schematic |
 
 ## leakage_long at ff_hot (2 us of settled power-down against the 100 ns of CI)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Figure | Value |
 |---|---|
-| i_pd_short_ua | 0.593918 |
-| i_pd_long_ua | 0.593939 |
-| change_pct | 0.003519 |
+| i_pd_short_ua | 0.559716 |
+| i_pd_long_ua | 0.559781 |
+| change_pct | 0.0115594 |
 
 ## wake_phase at tt (clock gate enable inside the last 100 ps of CLK high)
 
-Commit eeaf923.
+Commit a23ee9b.
 
 | Figure | Value |
 |---|---|
-| enable_before_fall_ps | 93.125 |
+| enable_before_fall_ps | 95.189 |
 | wake_errors | 0 |
 | cells_checked | 256 |
-| t_wake_ns | 19.3942 |
+| t_wake_ns | 19.3835 |
 
 ## leakage_zeros at ff_hot (uniform columns of zeros against the mixed columns of CI)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Figure | Value |
 |---|---|
-| i_pd_ua | 0.561735 |
-| i_vdd_na | 190.441 |
-| i_vdda_na | 371.294 |
+| i_pd_ua | 0.527536 |
+| i_vdd_na | 190.331 |
+| i_vdda_na | 337.205 |
 
 ## leakage_ones at ff_hot (uniform columns of ones against the mixed columns of CI)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Figure | Value |
 |---|---|
-| i_pd_ua | 0.56174 |
-| i_vdd_na | 190.441 |
-| i_vdda_na | 371.299 |
+| i_pd_ua | 0.527535 |
+| i_vdd_na | 190.331 |
+| i_vdda_na | 337.205 |
 
 ## leakage_quarter at ff_hot (four ones in every column against the eight of CI)
 
-Commit 82602c9.
+Commit a23ee9b.
 
 | Figure | Value |
 |---|---|
-| i_pd_ua | 0.586231 |
-| i_vdd_na | 190.451 |
-| i_vdda_na | 395.78 |
+| i_pd_ua | 0.552029 |
+| i_vdd_na | 190.34 |
+| i_vdda_na | 361.689 |
