@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 
 BUILD := build
 
-.PHONY: all bist netlists layout kit-rules test signoff check read crossings clean
+.PHONY: all bist netlists layout kit-rules test signoff check read crossings sweeps curves clean
 
 all: bist netlists layout
 
@@ -70,6 +70,15 @@ check: all
 # corner crossings, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# read access and leakage over supply and temperature, outside CI
+sweeps: all
+	$(PYTHON) scripts/sweep.py
+
+# datasheet curves, from the sweep records and the macro's last sign-off run
+curves:
+	$(PYTHON) scripts/plot_curves.py doc
+	$(PYTHON) scripts/plot_distributions.py $(BUILD)/signoff/sram16x16 doc
 
 # main job: the read bench at the typical corner
 read: all

@@ -67,10 +67,11 @@ The table lists every finding with its severity and its fix.
      - The handoff from the self-test logic into the core's registers is
        timed by nothing, with 50 to 120 ps of hold margin at ff.
      - minor
-     - The flow will constrain the self-test outputs with a minimum output
+     - The flow constrains the self-test outputs with a minimum output
        delay (see C3 for its sign).
-     - bist_flow hold slack, not built yet. The march at ff, 1.32 V, -40 C
-       is a case of the crossings run (doc/crossings.md).
+     - bist_flow hold slack at its slow and fast corners with a 5% derate
+       (flow/run.py). The march at ff, 1.32 V, -40 C is a case of the
+       crossings run (doc/crossings.md).
    * - R5
      - A wake-up bench with a short power-down never wakes from a collapsed
        periphery.
@@ -100,8 +101,9 @@ The table lists every finding with its severity and its fix.
        transparent only while CLK is low. TEST passes two synchronising flops.
      - wakeup runs CLK through the wake with EN low. The case with the clock
        gate's enable rising 50 ps before CLK falls at tt is the wake_phase
-       bench, recorded in doc/crossings.md. TEST at ten phases in bist_sim
-       is not built yet.
+       bench, recorded in doc/crossings.md. bist_sim raises TEST at ten
+       phases of CLK and checks every run against the whole 80-operation
+       sequence from word 0 (model/bist_bench.sv).
    * - R8
      - The crossings of the ranges that no CI corner reaches are never
        simulated.
@@ -250,4 +252,7 @@ The table lists every finding with its severity and its fix.
      - serious
      - The minimum output delay must be minus the sum of the core's clock
        insertion and hold time, with the largest insertion at each corner.
-     - bist_flow, not built yet; the rule stands with its pending row.
+     - bist_flow: flow/run.py simulates the control block's clock
+       insertion and its registers' hold time at ss 1.08 V and ff 1.32 V,
+       each at -40 and 85 C, and sets the minimum output delay to minus
+       their sum at each corner.

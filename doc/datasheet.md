@@ -1,0 +1,227 @@
+# sram16x16: 16-word by 16-bit 10T SRAM macro datasheet
+
+## 1 Description
+
+sram16x16 is a synchronous single-port SRAM of 16 words by 16 bits on IHP
+SG13G2, built at transistor level from sg13_lv devices for 1.08 to 1.32 V and
+-40 to 85 C. A rising CLK edge starts one read or one write. Each word is one
+row of 16 differential-read 10T cells. A cell is written through its 6T core
+on WWL and read through two NMOS stacks on RWL, so a read discharges BL or BLB
+and cannot disturb the stored value. Every column has its own precharge, write
+driver, latch sense amplifier and output latch, and a replica column times the
+sense amplifiers.
+
+The periphery runs from VDDP, which an on-macro PMOS header switches from VDD,
+and the array runs from VDDA. In power-down the header is off and VDDP is
+discharged, while the array keeps its data on VDDA. An always-on part on VDD
+then clamps every wordline low and forces DOUT, DONE and PASS low. A MATS+
+self-test runs while TEST is high (section 7).
+
+Every figure in this datasheet is an ngspice simulation with the kit's models.
+The whole-macro testbenches simulate the bitcell array from its extracted
+netlist, with the periphery and the replica column as schematics with
+estimated wire loads. The cell, column and power testbenches simulate
+schematics. No figure comes from the model yet.
+
+## 2 Ports
+
+The macro has the ports below.
+
+| Port       | Direction | Function                                                                         |
+|------------|-----------|----------------------------------------------------------------------------------|
+| CLK        | in        | Rising edge samples EN, WE, ADDR and DIN and starts an access                    |
+| EN         | in        | Access enable, low at every CLK edge from PD rising until t_PDCLK after PD falls |
+| WE         | in        | High writes DIN, low reads                                                       |
+| ADDR[3:0]  | in        | Word address                                                                     |
+| DIN[15:0]  | in        | Write data                                                                       |
+| DOUT[15:0] | out       | Read data, held until the next read, low in power-down                           |
+| PD         | in        | Power-down, asynchronous, active high                                            |
+| TEST       | in        | High runs the march, low holds the self-test logic in reset                      |
+| DONE       | out       | March finished                                                                   |
+| PASS       | out       | March passed, valid while DONE is high                                           |
+| VDD        | supply    | Periphery and always-on logic, 1.08 to 1.32 V                                    |
+| VDDA       | supply    | Array, equal to VDD in operation, down to 0.7 V in power-down                    |
+| VSS        | ground    | Common ground                                                                    |
+
+## 3 Timing
+
+The timing below was simulated by `signoff run` in the CI run of commit
+f41d3ce. Each holds at every corner of the configuration (tt, ss_cold, ff_hot,
+sf_hot and fs_cold) at -40 and 85 C, and the worst is given with its corner.
+Read access is measured from CLK to the last DOUT bit, with every DOUT loaded
+by a kit buf_1 and 10 fF of wire.
+
+| Parameter                                                | Value                 | Worst at       | Source          | Testbench                    |
+|----------------------------------------------------------|-----------------------|----------------|-----------------|------------------------------|
+| Minimum cycle                                            | 10 ns                 | every corner   | extracted array | read, pattern, march, wakeup |
+| Read access, CLK to last DOUT bit                        | 4.22 ns               | ss_cold, -40 C | extracted array | read                         |
+| t_PDCLK, PD falling to the first CLK edge with EN high   | 10.5 ns               | every corner   | extracted array | wakeup                       |
+| Wake-up, PD falling to the first correct read            | 14.62 ns              | ss_cold, -40 C | extracted array | wakeup                       |
+| Ready after PD falls (internal)                          | 4.21 ns               | ss_cold, 85 C  | schematic       | power                        |
+| Write time, WWL to the cell node at half VDDA (internal) | 0.62 ns               | ss_cold, -40 C | schematic       | write                        |
+| Setup and hold of EN, WE, ADDR and DIN to CLK            | not characterised yet |                |                 |                              |
+
+The minimum cycle is the one that every whole-macro testbench runs, and a
+shorter cycle has not been simulated. The access flag's delay chain also
+delays its falling edge, so at ss_cold two CLK edges closer than about 6 to
+7 ns can give a runt wordline. The wake-up testbench clocks its first read at
+t_PDCLK after PD falls, on data written before power-down. The supply current
+of section 5 is taken at a 20 ns cycle (50 MHz).
+
+## 4 Electrical results
+
+The table below gives the worst figure of every row of the specification and
+of the project over its corners, temperatures and mismatch samples, from
+`signoff run` in the CI run of commit f41d3ce. A mismatch row is held to its
+mean minus 3 sigma over 30 samples with fixed seeds.
+
+| Row | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| Read access, CLK to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array | CI f41d3ce, read |
+| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI f41d3ce, hold_snm |
+| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI f41d3ce, write_margin |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array | CI f41d3ce, wakeup |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array | CI f41d3ce, leakage |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array | CI f41d3ce, current |
+| March of 80 operations | passes | passes | every corner | extracted array | CI f41d3ce, march |
+| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI f41d3ce, pattern |
+| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI f41d3ce, pattern |
+| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples | CI f41d3ce, column |
+| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI f41d3ce, column |
+| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI f41d3ce, write |
+| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI f41d3ce, retention_snm |
+| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic | CI f41d3ce, power |
+| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI f41d3ce, array_split |
+| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples | CI f41d3ce, sa_offset |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI f41d3ce, retention |
+| Model against extracted array | within 15% | not built | | | |
+| Self-test bench, reset test, flow | | not built | | | |
+
+The array's own configuration (signoff/sram_array.toml) passes DRC and LVS in
+the same run, and its bitline split row is met at every corner. The rows that
+are not built yet, and every other open item, are listed in signoff/pending.
+
+Figures 1 and 2 show every mismatch sample of the hold SNM and write margin
+rows at each corner and temperature, with the limit of the row. They are made
+by `make curves` (`python3 scripts/plot_distributions.py
+build/signoff/sram16x16 doc`) from the run folder of the CI run of the table
+above. Each sample is read from its own run log, because spec/values.csv keeps
+only the mean minus and plus 3 sigma of each corner and temperature.
+
+![Hold SNM samples](hold_snm_dist.png)
+
+![Write margin samples](write_margin_dist.png)
+
+## 5 Power and leakage
+
+The supply current and the power-down leakage are given below. The leakage
+testbench stores eight ones and eight zeros in every column, holds PD high
+from the start and adds the VDD and VDDA currents, averaged from 50 to 99 ns.
+
+| Figure                                               | Value            | Where                | Source          | Run                    |
+|------------------------------------------------------|------------------|----------------------|-----------------|------------------------|
+| Supply current, 50 MHz, reads and writes alternating | 125.7 uA         | tt                   | extracted array | CI f41d3ce, current    |
+| Power-down leakage, mixed columns                    | 0.560 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI f41d3ce, leakage    |
+| Power-down leakage, all zeros or all ones            | 0.528 uA         | ff_hot, 1.32 V, 85 C | extracted array | crossings on a23ee9b   |
+| Power-down leakage, four ones in every column        | 0.552 uA         | ff_hot, 1.32 V, 85 C | extracted array | crossings on a23ee9b   |
+| VDDP in power-down                                   | 0.18 mV          | ff_hot, 1.32 V, 85 C | extracted array | sweep on 464cfda, 85 C |
+| DONE and PASS in power-down                          | 0.044 mV at most | ff_hot, 1.32 V, 85 C | extracted array | sweep on 464cfda, 85 C |
+
+With 2 us of power-down instead of 100 ns the leakage changed by 0.012%
+(crossings on commit a23ee9b, doc/crossings.md).
+
+The leakage over temperature at the fast corner and 1.32 V is given below and
+in figure 3. It was run outside CI by `make sweeps` (scripts/sweep.py) on
+commit 464cfda, whose circuit is that of commit f41d3ce, and is recorded in
+doc/sweep_leakage.csv. Each point is `signoff sim signoff/sram16x16.toml
+leakage --corner ff_hot --at vdd=1.32 --at vdda=1.32 --at temp=T`.
+
+| Temperature (C)         | -40    | 0      | 25     | 55     | 85     |
+|-------------------------|--------|--------|--------|--------|--------|
+| Power-down leakage (uA) | 0.0228 | 0.0440 | 0.0826 | 0.2089 | 0.5597 |
+
+The leakage rises about 24 times from -40 to 85 C, and 2.7 times over the
+last 30 C. The point at 85 C agrees with the CI figure of section 4
+(0.560 uA). Its run log gives 190.3 nA from VDD and 369.4 nA from VDDA, with
+the bitlines settled at 55.3 mV.
+
+![Power-down leakage over temperature](leakage_temp.png)
+
+## 6 Read access over supply and temperature
+
+The read access over supply and temperature is given below and in figure 4.
+It was run outside CI by `make sweeps` (scripts/sweep.py) on commit 464cfda,
+and is recorded in doc/sweep_read.csv. Each point is `signoff sim
+signoff/sram16x16.toml read --corner C --at vdd=V --at vdda=V --at temp=T`,
+so VDD and VDDA move together, and scripts/sweep.py checks that every run
+deck sets both. The typical process is swept over the whole supply range, and
+ss_cold (ss devices with worst-case wires) runs at its own 1.08 V.
+
+| Corner  | Supply (V) | -40 C (ns) | 25 C (ns) | 85 C (ns) |
+|---------|------------|------------|-----------|-----------|
+| tt      | 1.08       | 3.234      | 3.177     | 3.138     |
+| tt      | 1.20       | 2.450      | 2.496     | 2.494     |
+| tt      | 1.32       | 1.976      | 2.033     | 2.090     |
+| ss_cold | 1.08       | 4.223      | 4.187     | 4.102     |
+
+![Read access over supply and temperature](read_sweep.png)
+
+The supply sets the access time. At the typical process it grows from
+about 2.0 ns at 1.32 V to about 3.2 ns at 1.08 V, while temperature moves it
+by at most 0.12 ns at any supply. At 1.08 V the access is slightly faster
+hot than cold, and at 1.32 V slightly slower. The ss_cold point at -40 C
+matches the worst read of the CI run in section 4 (4.22 ns). The ff_hot
+corner has not been swept over temperature.
+
+## 7 Test mode
+
+The self-test logic runs the MATS+ march of the architecture (section 7,
+Self-test) on the macro's own core. It is the only logic of the macro, and its
+pins are listed below.
+
+| Pin  | Function                                                                                                          |
+|------|-------------------------------------------------------------------------------------------------------------------|
+| TEST | High runs the march, low holds the self-test logic in reset with DONE and PASS low and the external port selected |
+| DONE | Rises after the last operation of the march                                                                       |
+| PASS | High while the march runs without a mismatch, falls on the first mismatch and stays low, valid while DONE is high |
+
+TEST is synchronised by two flip-flops, so the self-test logic enters reset
+as soon as TEST falls and leaves it on a clock edge after TEST rises. TEST
+also gates the self-test clock off while it is low. While the march runs, the
+self-test logic drives EN, WE, ADDR and DIN of the core through a
+multiplexer, and the external inputs are ignored. Each operation is
+launched on one CLK edge for the core to sample on the next, and the read data
+is compared on the edge after each read. The march has three elements with
+solid data backgrounds (0x0000 and 0xFFFF), 80 operations over the 16 words in
+all.
+
+| Element      | Address order | Operations per word | Operations |
+|--------------|---------------|---------------------|------------|
+| any(w0)      | ascending     | write 0             | 16         |
+| up(r0, w1)   | ascending     | read 0, write 1     | 32         |
+| down(r1, w0) | descending    | read 1, write 0     | 32         |
+
+In the march testbench, with TEST high, PD released at 1 ns and a 10 ns
+cycle, DONE rose at 822.2 to 823.1 ns over the five corners with PASS high
+(CI run of commit f41d3ce, extracted array).
+
+## 8 Layout
+
+The bitcell array is drawn in Magic from the kit's device generators, with
+its bitlines on Metal2 and its wordlines on Metal3. Every second row is
+mirrored, so neighbouring rows share their supply rails and N-well, and five
+strap columns carry the substrate and well ties. The periphery has no layout
+yet. The dimensions of the drawn array are given below.
+
+| Item                            | Value                                  |
+|---------------------------------|----------------------------------------|
+| Bitcell                         | 5.40 um by 3.56 um, 19.2 um2           |
+| Strap column                    | 1.60 um wide, 5 in all                 |
+| Array, bounding box             | 94.40 um by 57.32 um, 5,411 um2        |
+| Bitline capacitance, extracted  | 12.8 fF inside, 14.7 fF beside a strap |
+| Wordline capacitance, extracted | 17.7 to 23.3 fF                        |
+
+Figure 5 shows the array, made by `python3 scripts/plot_layout.py
+build/layout/sram_array.gds`.
+
+![Bitcell array](array_layout.png)
