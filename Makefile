@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 
 BUILD := build
 
-.PHONY: all bist netlists layout kit-rules test signoff check read crossings sweeps curves clean
+.PHONY: all bist netlists layout kit-rules test signoff check read crossings sweeps curves pin-timing clean
 
 all: bist netlists layout
 
@@ -74,6 +74,10 @@ crossings: all
 # read access and leakage over supply and temperature, outside CI
 sweeps: all
 	$(PYTHON) scripts/sweep.py
+
+# setup and hold at the input pins, outside CI
+pin-timing: bist
+	$(PYTHON) scripts/pin_timing.py --jobs 2
 
 # datasheet curves, from the sweep records and the macro's last sign-off run
 curves:

@@ -68,7 +68,8 @@ class Bench:
         return self.first_edge + index * self.period
 
     def end(self):
-        return self.stop if self.stop else self.edge(len(self.accesses)) + self.period
+        """The run ends at the edge after the last access, whose strobe lies 0.2 ns before it."""
+        return self.stop if self.stop else self.edge(len(self.accesses))
 
 
 # ------------------------------------------------------------------------------

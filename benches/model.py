@@ -4,11 +4,12 @@
 # ------------------------------------------------------------------------------
 """Command bench of the real-number model, run by signoff at one corner.
 
-Usage: python3 benches/model.py
+Usage: python3 benches/model.py [--model-only]
 
 Simulates the blocks of the read path through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, runs model/sram16x16.sv in Icarus with the parameters found,
 runs the transistor read deck of the same corner, and prints read_error_pct.
+With --model-only it stops after the model and prints its figures alone.
 """
 
 import math
@@ -449,6 +450,13 @@ def main():
     model = run_model(folder, parameters)
     if model["read_errors"] != 0:
         raise BenchError(f"the model read {model['read_errors']:.0f} bits wrong")
+    for name, value in {**parameters, **checks}.items():
+        print(f"{name} = {value:.6g}")
+    print(f"t_sense_enable_model_ns = {model['t_bitline_ns']:.6g}")
+    print(f"split_model_mv = {model['split_mv']:.6g}")
+    print(f"t_access_model_ns = {model['t_access_ns']:.6g}")
+    if "--model-only" in sys.argv[1:]:
+        return
 
     # A transistor read with wrong bits prints no access time, so read_error_pct
     # is left out and its row fails.
@@ -456,13 +464,6 @@ def main():
     errors = measured(read_log, {"read_errors"})["read_errors"]
     transistor = measured(read_log, {"t_access_ns"}) if errors == 0 else None
 
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
-    for name, value in checks.items():
-        print(f"{name} = {value:.6g}")
-    print(f"t_sense_enable_model_ns = {model['t_bitline_ns']:.6g}")
-    print(f"split_model_mv = {model['split_mv']:.6g}")
-    print(f"t_access_model_ns = {model['t_access_ns']:.6g}")
     print(f"read_errors = {errors:.0f}")
     if transistor:
         print(f"t_access_ns = {transistor['t_access_ns']:.6g}")

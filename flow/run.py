@@ -270,8 +270,13 @@ def write_port_delays(timing, path):
 # Flow
 # ------------------------------------------------------------------------------
 
+# The stock Makefile must run serially. Under `make -j` of the project its
+# jobserver reaches it through MAKEFLAGS, and then make looks for
+# 2_1_floorplan.sdc, which has no rule of its own, before the floorplan step
+# has written it.
 def flow_environment(delays):
-    return dict(os.environ, PROJECT_ROOT=str(ROOT), BIST_PORT_DELAYS=str(delays),
+    inherited = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return dict(inherited, PROJECT_ROOT=str(ROOT), BIST_PORT_DELAYS=str(delays),
                 BIST_SDC_FILE=str(FLOW / "sram_bist.sdc"))
 
 
@@ -279,7 +284,7 @@ def run_flow(delays):
     flow_home = environment("FLOW_HOME")
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(WORK / folder, ignore_errors=True)
-    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}", "NUM_CORES=1"],
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}", "NUM_CORES=1", "-j1"],
         WORK / "orfs.log", env=flow_environment(delays))
     results = WORK / "results" / DESIGN
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):

@@ -50,9 +50,8 @@ module bist_bench;
   // ----------------------------------------------------------------------------
 
   // The core's side of the multiplexer is captured LEAD ahead of every rising
-  // edge rather than on the edge itself, because the model samples it on the
-  // same edge that updates the self-test registers, and a capture there would
-  // race with both.
+  // edge, where it holds what the core's registers take on that edge. On the
+  // edge itself it already moves toward the next operation.
   logic        core_enable, core_write;
   logic [3:0]  core_address;
   logic [15:0] core_data;

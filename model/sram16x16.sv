@@ -167,7 +167,6 @@ module sram16x16 (
   logic  ready;          // periphery powered and released
   logic  clock_allowed;  // t_PDCLK has passed since PD fell
   logic  supply_ok;
-  realtime pd_fall_time;
 
   assign supply_ok = (VDD >= 1.0) && (VDDA >= 1.0);
 
@@ -176,7 +175,6 @@ module sram16x16 (
   initial begin
     ready         = 1'bx;
     clock_allowed = 1'b0;
-    pd_fall_time  = 0.0;
     #0.001;
     if (ready === 1'bx) ready = 1'b0;
   end
@@ -186,23 +184,32 @@ module sram16x16 (
   logic powered;
   assign powered = (PD === 1'b0) && supply_ok;
 
-  always @(powered)
+  // Each change of power starts a new epoch, so a timer of an earlier one
+  // never sets ready.
+  int power_epoch = 0;
+
+  always @(powered) begin
+    power_epoch++;
     if (!powered) begin
       ready         = 1'b0;
       clock_allowed = 1'b0;
     end else begin
-      pd_fall_time = $realtime;
       fork
-        begin
-          #(t_ready_ns);
-          if (powered && $realtime - pd_fall_time >= t_ready_ns - 1e-6) ready = 1'b1;
-        end
-        begin
-          #(t_pd_clock_ns);
-          if (powered && $realtime - pd_fall_time >= t_pd_clock_ns - 1e-6) clock_allowed = 1'b1;
-        end
+        release_ready(power_epoch);
+        allow_clock(power_epoch);
       join_none
     end
+  end
+
+  task automatic release_ready(input int epoch);
+    #(t_ready_ns);
+    if (powered && epoch == power_epoch) ready = 1'b1;
+  endtask
+
+  task automatic allow_clock(input int epoch);
+    #(t_pd_clock_ns);
+    if (powered && epoch == power_epoch) clock_allowed = 1'b1;
+  endtask
 
   // Data survive power-down while VDDA stays at or above the retention voltage
   logic [15:0] memory [0:15];

@@ -6,12 +6,14 @@
 
 Usage: python3 scripts/budget.py build/signoff/sram16x16 [build/signoff/sram_array ...]
 
-A run folder is spec/BENCH/POINT/ with run.sp and run.log. A run's time is
-from the writing of its deck to the last write of its log; every ngspice run
-is single-threaded, so that time is its CPU time on a machine with a core for
-each run. Iterations are ngspice's `Transient iterations` where the deck
-prints them. A run folder without its deck or log, or an iteration line that
-does not parse, stops the script with exit code 2.
+A run folder is spec/BENCH/POINT/ with run.sp and run.log, or, for a command
+bench, command.log.cmd and command.log. A run's time is from the writing of
+its deck (or command line) to the last write of its log; every ngspice run is
+single-threaded, and a command runs one tool at a time, so that time is its
+CPU time on a machine with a core for each run. Iterations are ngspice's
+`Transient iterations` where the deck prints them, summed over a command's
+own logs. A run folder with neither pair, or an iteration line that does not
+parse, stops the script with exit code 2.
 """
 
 import re
@@ -28,12 +30,16 @@ class Unreadable(Exception):
 def run_figures(folder):
     """(seconds, iterations or None) of one run folder."""
     deck, log = folder / "run.sp", folder / "run.log"
+    logs = [log]
+    if not deck.exists() and not log.exists():
+        deck, log = folder / "command.log.cmd", folder / "command.log"
+        logs = sorted(path for path in folder.glob("*.log") if path.name != "command.log")
     if not deck.exists() or not log.exists():
-        raise Unreadable(f"{folder}: run.sp or run.log is missing")
+        raise Unreadable(f"{folder}: neither run.sp and run.log nor command.log.cmd and command.log")
     seconds = log.stat().st_mtime - deck.stat().st_mtime
     if seconds < 0:
         raise Unreadable(f"{folder}: the log is older than the deck")
-    found = ITERATIONS.findall(log.read_text(errors="replace"))
+    found = [text for path in logs for text in ITERATIONS.findall(path.read_text(errors="replace"))]
     if not found:
         return seconds, None
     iterations = 0

@@ -77,3 +77,31 @@ def test_a_folder_with_no_runs_fails(tmp_path):
     (tmp_path / "empty" / "spec").mkdir(parents=True)
     assert budget(tmp_path / "empty").returncode == 2
     assert budget(tmp_path / "nothing").returncode == 2
+
+
+def make_command(folder, seconds, logs):
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 benches/model.py\n")
+    (folder / "command.log").write_text("t_access_model_ns = 2.4\n")
+    for name, text in logs.items():
+        (folder / name).write_text(text)
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1000.0 + seconds, 1000.0 + seconds))
+
+
+def test_command_bench_sums_its_own_logs(tmp_path):
+    out = tmp_path / "macro"
+    make_command(out / "spec" / "model" / "tt", 180, {"model_row.log": "Transient iterations = 700\n",
+                                                      "read.log": "Transient iterations = 3000\n"})
+    make_command(out / "spec" / "bist_sim" / "tt", 12, {"bist_bench_netlist.log": "failures = 0\n"})
+    done = budget(out)
+    assert done.returncode == 0, done.stderr
+    assert [cell.strip() for cell in row(done.stdout, "model")] == ["macro", "model", "1", "3,700", "3.0", "3.0"]
+    assert [cell.strip() for cell in row(done.stdout, "bist_sim")][3] == "not printed"
+
+
+def test_folder_with_neither_pair_fails(tmp_path):
+    out = tmp_path / "macro"
+    (out / "spec" / "model" / "tt").mkdir(parents=True)
+    (out / "spec" / "model" / "tt" / "command.log").write_text("")
+    assert budget(out).returncode == 2

@@ -187,7 +187,7 @@ The crossings in doc/crossings.md ran outside CI on commit a23ee9b, the
 design of the CI run above, and every row they hold is met. The five march
 crossings (ff_cold, ss_hot, sf_cold, fs_hot, tt_cold) have not run on this
 design: they had passed on commit 82602c9, and with the light registers that
-were taken out again the one at ff_cold stopped (section 7). signoff/pending
+were taken out again the one at ff_cold stopped (section 9). signoff/pending
 lists them.
 
 Figure 3 shows a read of word 0 at tt and -40 C, made by
@@ -197,7 +197,90 @@ It has not been made again from the extracted array.
 
 ![Read waveforms at tt](doc/read_tt.png)
 
-## 5 Sign-off
+## 5 Model
+
+model/sram16x16.sv is a real-number SystemVerilog model of the macro with the
+macro's ports, the supplies VDD, VDDA and VSS as `real` inputs. It holds the
+16 words, instantiates the self-test logic, and models power-down, the
+periphery's ready, t_PDCLK, retention and the supply currents. DOUT goes to X
+when a port rule is broken (an access before t_PDCLK, or an unknown EN, WE or
+ADDR at an edge) and after a wake until the first read, since the output
+latches come up in any state.
+
+The read access is the sum of four delays:
+
+```
+t_access  = t_clock_wordline + t_bitline + t_sense(split) + t_output
+t_bitline = t_replica_edge + t_wordline_rise / 2
+          + integral from v_trip to VDDA of c_replica dV / (2 i_cell(V))
+          + t_detector
+split     = integral over t_bitline of i_cell(v_bl) / c_bitline dt
+```
+
+The replica's two read stacks discharge its bitline at twice a cell's rate
+until the detector trips, and the bitline voltages are integrated as `real`
+quantities in 1 ps steps. t_sense is interpolated in the logarithm of the
+split, and the rising and falling DOUT bits take their own output delays. A
+split at or below the smallest one that the sense deck resolved gives X.
+
+The model bench (benches/model.py, command bench `model`) takes every timing
+parameter from block simulations of the same corner, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, which hold the extracted array. Its
+decks are listed below.
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| model_row | sram_power, sram_control, sram_decoder, sram_wl_clamp, the extracted array, the replica, one column's precharge, write driver, sense amplifier and output | t_clock_wordline, t_wordline_rise, t_replica_edge, v_trip, t_detector, i_cell(V) at nine bitline voltages (BLB of columns 0 to 8 on sources), c_bitline (10 uA drawn from BLB of column 15 while the precharge is off) |
+| model_sense | sram_power (VDDP through its header), the replica, 16 sense amplifiers and output latches with their DOUT loads | c_replica (10 uA drawn from its bitline), t_sense at splits of 25 to 800 mV in both polarities (the slower taken), t_output rising and falling |
+| power | benches/power.sp | t_ready |
+| read | benches/read.sp | the transistor read access at the same corner |
+
+The bench runs the model in Icarus (model/model_read.sv, the read deck's
+schedule), and prints the model's read access, the transistor read access
+and read_error_pct. A second command bench, model_read, runs the same block
+decks and the model without the transistor read, and its model read access
+is held to the specification's 5 ns at every corner by the project row
+model_read_access. The planted model fault reruns that bench alone.
+The defaults of the model's parameters are the bench's figures at tt and
+25 C. Its supply currents are not simulated by the bench: they take the
+leakage and supply current rows of the CI run of commit f41d3ce.
+
+## 6 Self-test logic
+
+rtl/sram_bist.sv is synthesised by Yosys to kit cells (scripts/synth_bist.ys,
+build/sram_bist.v), and scripts/verilog_to_spice.py writes the SPICE
+subcircuit that every whole-macro testbench simulates. Yosys's own
+`write_spice` was tried on the same netlist and gives the same 97 cells and
+connections only after about 250 per-design commands, because it cannot do
+what the converter does: take each cell's pin order from the kit's SPICE
+library, connect every cell's VDD and VSS to VDDP and VSS, name bus bits as
+the top subcircuit's ports (ADDR_I0), and fail on undriven nets, multiple
+drivers, unknown cells or pins and open inputs. It also wires a constant or
+an open output straight to a supply net where the converter places a kit tie
+cell or names the net. The converter stays.
+
+The self-test logic has two Icarus testbenches around the model, run by
+scripts/bist_sim.py (command bench `bist_sim`) on the synthesised netlist and
+on the RTL, whose counts are added.
+
+| Testbench | Checks |
+|---|---|
+| model/bist_bench.sv | The 80 operations of MATS+ one by one at the core's side of the multiplexer (address, read or write, data); TEST raised at ten phases of CLK, each giving the whole sequence from word 0; TEST high through three power-downs; two stuck-at bits and two coupling faults in the model's words, each clearing PASS with DONE still rising; the external port with TEST low |
+| model/bist_reset.sv | From power-up with X on every input, no output of the self-test logic and neither flag at the pins is X or Z after the reset, with TEST low and with TEST high from power-up |
+
+flow/run.py (command bench `bist_flow`) runs the stock OpenROAD flow of
+$FLOW_HOME on the RTL for ihp-sg13g2 with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty of the kit, the nearest to the macro's supply ends,
+and a 5% derate, and prints the worst setup and hold slack over both corners
+and the routing violations (detailed-route DRC, unrouted and antenna nets).
+Before the flow it simulates the control block from $SIGNOFF_NETLIST at ss
+1.08 V and ff 1.32 V, each at -40 and 85 C: the clock insertion from the CLK
+pin to its input registers and their setup and hold time, each found by a
+bisection of ten steps. The minimum output delay on the self-test outputs is
+minus the sum of the largest insertion and the hold time at each corner, and
+the maximum is the setup time minus the smallest insertion.
+
+## 7 Sign-off
 
 The project is judged by `signoff`, a sign-off command that the project needs
 and that is installed on the development machines (`signoff help`). Only a run
@@ -211,10 +294,22 @@ the specification's, in the project's copies of the locked files, which
 | signoff/sram16x16.toml | models | Every row of the macro on transistors, with the array from its extracted netlist |
 | signoff/sram_array.toml | analog | DRC, LVS and extraction of the drawn array, and its read_split row |
 
-## 6 Set-up and use
+The planted faults below are patches that signoff applies to a copy of the
+project, each of which must turn a passing row into a failing one.
+
+| Fault | Slip | Row it fails |
+|---|---|---|
+| tests/faults/write_driver_data_swapped.patch | The write driver's data and its complement swapped | write_time |
+| tests/faults/header_narrow.patch | The periphery header drawn with one finger instead of ten | power_ready |
+| tests/faults/dout_pullup_narrow.patch | The output stage's series pull-up pair drawn at 0.15 um instead of 1.5 um | model_read_access, through the model's output delay from its sense deck (at ss_cold) |
+| tests/faults/bist_descending_order.patch | The descending element of the march not inverting the address | bist_bench |
+| tests/faults/array_strap_spacing.patch (sram_array) | The strap columns placed after every eighth column instead of every fourth, so diffusions lie more than 20 um from a tie | the array's DRC |
+
+## 8 Set-up and use
 
 Two commands do all the set-up on a fresh machine with the kit, ngspice,
-Magic, Netgen, KLayout, Yosys and signoff installed. The first runs the main
+Magic, Netgen, KLayout, Yosys, Icarus, OpenROAD with its flow scripts
+($FLOW_HOME) and signoff installed. The first runs the main
 job, the read testbench at the typical corner on the extracted array, and the
 second passes the tests that CI runs:
 
@@ -232,11 +327,14 @@ The make targets are listed below.
 | `make kit-rules` | LU.b and the wide-line space rules on the drawn array |
 | `make signoff` | `signoff run` on every configuration in signoff/, side by side |
 | `make crossings` | The corner crossings outside CI, recorded in doc/crossings.md |
+| `make sweeps` | Read access over supply and temperature and leakage over temperature, outside CI, recorded in doc/sweep_read.csv and doc/sweep_leakage.csv |
+| `make pin-timing` | Setup and hold of the input pins at four corners, outside CI, recorded in doc/pin_timing.csv |
+| `make curves` | The datasheet's curves from the sweep records and from build/signoff/sram16x16 |
 
-The read plot of section 4 needs matplotlib (`python3 -m pip install
-matplotlib`), which CI does not use.
+The plots (the read plot of section 4 and `make curves`) need matplotlib
+(`python3 -m pip install matplotlib`), which CI does not use.
 
-## 7 Simulation budget
+## 9 Simulation budget
 
 Every whole-macro testbench prints ngspice's transient iteration count
 (`Transient iterations`) in its run log. The macro with its bench buffers has
@@ -335,9 +433,10 @@ deck with a 1 ns maximum step, each active cycle took about 120 time points:
 about 20 at each clock edge and 70 in the 4.5 ns of the access, and only a few
 in the idle rest of the cycle.
 
-## 8 Documents
+## 10 Documents
 
-The design review record is doc/design_review.rst, the bitcell's sizing and
+The macro's datasheet is doc/datasheet.md. The design review record is
+doc/design_review.rst, the bitcell's sizing and
 leakage record doc/bitcell.md, the record of the corner crossings
 doc/crossings.md, and every design failure met so far has a short note in
 doc/failures/.

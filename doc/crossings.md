@@ -6,7 +6,8 @@ Each case below ran once with `signoff sim`, at the corner's own temperature,
 with the corners of crossings/sram16x16.toml, on the commit named under its
 heading. The rows are the table that signoff left in the run folder
 (build/crossings/), and a bench with no row shows the figures it printed. A
-case that did not run is recorded with the end of its log.
+case that did not run is recorded with the end of its log. A case whose run
+folder is not on this machine keeps its section from the record as it stood.
 
 ## march at ff_cold (fast, high supply and cold)
 

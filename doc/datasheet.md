@@ -21,7 +21,8 @@ Every figure in this datasheet is an ngspice simulation with the kit's models.
 The whole-macro testbenches simulate the bitcell array from its extracted
 netlist, with the periphery and the replica column as schematics with
 estimated wire loads. The cell, column and power testbenches simulate
-schematics. No figure comes from the model yet.
+schematics. The model's figures come from model/sram16x16.sv with the
+parameters of its block simulations at the same corner.
 
 ## 2 Ports
 
@@ -59,7 +60,28 @@ by a kit buf_1 and 10 fF of wire.
 | Wake-up, PD falling to the first correct read            | 14.62 ns              | ss_cold, -40 C | extracted array | wakeup                       |
 | Ready after PD falls (internal)                          | 4.21 ns               | ss_cold, 85 C  | schematic       | power                        |
 | Write time, WWL to the cell node at half VDDA (internal) | 0.62 ns               | ss_cold, -40 C | schematic       | write                        |
-| Setup and hold of EN, WE, ADDR and DIN to CLK            | not characterised yet |                |                 |                              |
+| Setup of EN, WE, ADDR and DIN to CLK                     | 0.005 ns              | ff_hot, 85 C   | schematic       | make pin-timing              |
+| Hold of EN, WE, ADDR and DIN after CLK                   | 0.252 ns              | ss_cold, -40 C | schematic       | make pin-timing              |
+
+Setup and hold were found outside CI by `make pin-timing`
+(scripts/pin_timing.py, recorded in doc/pin_timing.csv) on commit 75ae702,
+whose circuit is that of the CI run. Each is a bisection of nine steps of the
+data edge against the CLK edge, both at half supply on the pins, through the
+kit buffers that drive the pins in every testbench, the self-test port
+multiplexer with TEST low and the control block's input registers. A
+register captures when its output switches within 110% of its normal
+clock-to-output delay, and holds when its output stays within 10% of VDDP of
+the old level. The worst of each pin and edge at four corners is given
+below, in ns. ADDR3 and DIN15 gave the figures of ADDR0 and DIN0. The pins
+switch together and interact through VDDP, so each figure holds to about
+15 ps. A negative setup means that the data may change after the CLK edge.
+
+| Pin  | Setup, rising | Setup, falling | Hold, rising | Hold, falling |
+|------|---------------|----------------|--------------|---------------|
+| EN   | -0.036        | -0.067         | 0.110        | 0.252         |
+| WE   | -0.003        | -0.038         | 0.053        | 0.141         |
+| ADDR | -0.028        | -0.042         | 0.096        | 0.125         |
+| DIN  | 0.005         | -0.042         | 0.053        | 0.141         |
 
 The minimum cycle is the one that every whole-macro testbench runs, and a
 shorter cycle has not been simulated. The access flag's delay chain also
