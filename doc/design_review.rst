@@ -70,7 +70,8 @@ The table lists every finding with its severity and its fix.
      - The flow constrains the self-test outputs with a minimum output
        delay (see C3 for its sign).
      - bist_flow hold slack at its slow and fast corners with a 5% derate
-       (flow/run.py). The march at ff, 1.32 V, -40 C is a case of the
+       (flow/run.py): 0.124 ns in the CI run of commit cf4e437, and 0.299
+       ns on the paths into the control block. The march at ff, 1.32 V, -40 C is a case of the
        crossings run (doc/crossings.md).
    * - R5
      - A wake-up bench with a short power-down never wakes from a collapsed
@@ -221,14 +222,19 @@ The table lists every finding with its severity and its fix.
        its two pipeline registers. Looser solver settings, larger steps and
        lighter input registers were tried and taken out again
        (doc/failures/loose_tolerance.md,
-       doc/failures/cold_march_timestep.md).
-     - The budget table of the README, from the CI run of commit f41d3ce:
-       383 CPU-minutes and 52 minutes on 8 cores, the march 197
-       CPU-minutes with 37 to 42 minutes a run (63,290 to 72,980
-       iterations); 537 CPU-minutes and 69 minutes in that of commit
-       3cdaa03. CI is under its 60-minute bound; the march's 35,000
-       iterations and the plan's aim of 30 minutes and 250 CPU-minutes are
-       not met.
+       doc/failures/cold_march_timestep.md). With the model and the
+       self-test flow, the model's own row moved to a bench without the
+       transistor read, so that its fault reruns only that, and the
+       whole-macro decks end 0.2 ns after their last strobe
+       (doc/failures/ci_over_an_hour.md).
+     - The budget table of the README, from the CI run of commit cf4e437:
+       407 CPU-minutes and 54 minutes on 8 cores, the march 200
+       CPU-minutes with 38 to 44 minutes a run (63,290 to 72,980
+       iterations); 383 CPU-minutes and 52 minutes in that of commit
+       f41d3ce without the model and self-test benches, and about 67
+       minutes in the failed run of commit 75ae702. CI is under its
+       60-minute bound; the march's 35,000 iterations and the plan's aim of
+       30 minutes and 250 CPU-minutes are not met.
    * - C1
      - CLK edges between ready and t_PDCLK, with EN left high, find the
        clock gate open and write a word.
@@ -255,4 +261,5 @@ The table lists every finding with its severity and its fix.
      - bist_flow: flow/run.py simulates the control block's clock
        insertion and its registers' hold time at ss 1.08 V and ff 1.32 V,
        each at -40 and 85 C, and sets the minimum output delay to minus
-       their sum at each corner.
+       their sum at each corner: -0.261 ns slow and -0.126 ns fast in the
+       CI run of commit cf4e437, with a worst hold slack of 0.124 ns.

@@ -21,7 +21,10 @@ is high and reports on DONE and PASS.
 The bitcell array is drawn in Magic and simulated from its extracted netlist
 in every whole-macro testbench. The periphery and the replica column are
 schematics with estimated wire loads, and the replica's loads follow the
-extracted array, so SAE tracks the slowest column.
+extracted array, so SAE tracks the slowest column. A real-number
+SystemVerilog model of the macro takes its timing from block simulations at
+each corner and is held against the transistor read (section 5), and the
+macro's datasheet is doc/datasheet.md.
 
 ```
             CLK EN WE ADDR DIN         TEST           PD
@@ -123,12 +126,15 @@ scripts/plot_layout.py build/layout/sram_array.gds`.
 ## 4 Results
 
 The table below gives the worst figure of each row over its corners,
-temperatures and samples, from `signoff run` in the CI run of commit f41d3ce
-(`bash .ci/run` in a fresh clone; the tables are build/signoff/NAME/spec/
-table.md). The whole-macro rows simulate the array from its extracted
-netlist, with the periphery and the replica column as schematics. The cell,
-column and power rows simulate schematics, whose wire loads are the extracted
-ones where the array sets them. No figure comes from the model yet.
+temperatures and samples, from `signoff run` in the CI run of commit cf4e437
+(`bash .ci/run` in a fresh clone with an empty HOME, which ended SIGNOFF PASS
+on both configurations; the tables are build/signoff/NAME/spec/table.md).
+The whole-macro rows simulate the array from its extracted netlist, with the
+periphery and the replica column as schematics. The cell, column and power
+rows simulate schematics, whose wire loads are the extracted ones where the
+array sets them. The model rows come from the real-number model with the
+parameters of its block simulations at the same corner (section 5), and the
+self-test rows from Icarus and the OpenROAD flow (section 6).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -149,12 +155,21 @@ ones where the array sets them. No figure comes from the model yet.
 | Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array |
 | Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples |
 | Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array |
-| Model against extracted array | within 15% | not built | | |
-| Self-test bench, reset test, flow | | not built | | |
+| Model read access against the extracted array | within 15% | 6.12% | ss_cold | model and extracted array |
+| Model read access (project row) | at most 5 ns | 4.00 ns | ss_cold | model |
+| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus |
+| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus |
+| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic |
+| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic |
+| Self-test routing and DRC violations | 0 | 0 | | routed logic |
 
-The leakage testbench stores eight ones and eight zeros in every column, and
+Every figure of the transistor rows is the one of the CI run of commit
+f41d3ce, to the digits printed, although the read, pattern, wake-up, current
+and retention decks now end at the clock edge after their last access
+instead of a cycle later (section 9). The leakage testbench stores eight ones
+and eight zeros in every column, and
 gives 0.560 uA (0.594 uA in the CI run of commit 3cdaa03; of the two changes
-since, only the replica's load cells, which no longer carry storage inverters
+since then, only the replica's load cells, which no longer carry storage inverters
 on VDDA, touch a supply that is on in power-down). The same deck with other
 data, run outside CI at ff_hot on commit a23ee9b (doc/crossings.md), gave
 0.528 uA with all zeros or all ones and 0.552 uA with four ones in every
@@ -183,12 +198,12 @@ commit 2cda56f, with the wordline and write phase widths added as measures). The
 its data swapped fails this row: its cell never takes the written state, so no
 write time is printed.
 
-The crossings in doc/crossings.md ran outside CI on commit a23ee9b, the
-design of the CI run above, and every row they hold is met. The five march
-crossings (ff_cold, ss_hot, sf_cold, fs_hot, tt_cold) have not run on this
-design: they had passed on commit 82602c9, and with the light registers that
-were taken out again the one at ff_cold stopped (section 9). signoff/pending
-lists them.
+The crossings in doc/crossings.md ran outside CI. All but the march ran on
+commit a23ee9b, whose circuit is that of the CI run above, and every row they
+hold is met. The five march crossings ran on commit cf4e437: ff_cold, fs_hot
+and tt_cold pass, and ss_hot and sf_cold stopped with "Timestep too small" at
+785.9 ns and 424.4 ns (doc/failures/march_crossing_timestep.md). They had all
+passed on commit 82602c9. signoff/pending lists the two.
 
 Figure 3 shows a read of word 0 at tt and -40 C, made by
 `python3 scripts/plot_read.py build/signoff/sram16x16/spec/read/tt_temp_-40 doc/read_tt.png`
@@ -241,6 +256,39 @@ and read_error_pct. A second command bench, model_read, runs the same block
 decks and the model without the transistor read, and its model read access
 is held to the specification's 5 ns at every corner by the project row
 model_read_access. The planted model fault reruns that bench alone.
+
+The figures of the model bench in the CI run of commit cf4e437 are given
+below, each at the corner's own temperature.
+
+| Corner | Model read access | Transistor read access | Error |
+|---|---|---|---|
+| tt, 25 C | 2.397 ns | 2.496 ns | 3.97% |
+| ss_cold, -40 C | 3.997 ns | 4.258 ns | 6.12% |
+| ff_hot, 85 C | 1.663 ns | 1.674 ns | 0.68% |
+| sf_hot, 85 C | 2.961 ns | 3.123 ns | 5.18% |
+| fs_cold, -40 C | 3.130 ns | 3.329 ns | 5.98% |
+
+The model reads short at every corner. Part of it is the header: the row
+deck carries only the control, decoder and replica on VDDP, and the sense
+deck only the sense amplifiers and outputs, while in the macro all of them
+draw on VDDP together (doc/failures/model_ideal_vddp.md). The bench's own
+transistor read at ss_cold and -40 C gave 4.258 ns, 0.8% above the read
+row's 4.223 ns from the same deck at the same point. The two runs take their
+cell netlists as signoff writes them for a command and for a deck, and the
+difference was not traced further.
+
+With the planted output pull-up, the sense deck gave a rising output delay of
+0.97 ns (ff_hot) to 1.91 ns (ss_cold), and the model read access rose to
+2.33 to 5.19 ns, so model_read_access failed at ss_cold (faults run of the
+CI run of commit cf4e437). The margin of that catch is 0.19 ns. Weaker slips
+were tried on the block decks at ss_cold first and moved the model read
+access too little to fail the row: the sense amplifier's tail drawn at
+0.06 um or at ten times its length (4.31 to 4.35 ns), the output pull-up alone
+at 0.15 um (4.35 ns), the control's clock tree on a buf_1 (4.40 ns), and the
+address setup delay on a dlygate4sd3 (4.25 ns). A row driver's series pull-up
+at 0.14 um kept the read wordline below half supply within its phase at
+ss_cold, so the row deck measured nothing and the bench stopped, which is no
+catch.
 The defaults of the model's parameters are the bench's figures at tt and
 25 C. Its supply currents are not simulated by the bench: they take the
 leakage and supply current rows of the CI run of commit f41d3ce.
@@ -278,7 +326,19 @@ Before the flow it simulates the control block from $SIGNOFF_NETLIST at ss
 pin to its input registers and their setup and hold time, each found by a
 bisection of ten steps. The minimum output delay on the self-test outputs is
 minus the sum of the largest insertion and the hold time at each corner, and
-the maximum is the setup time minus the smallest insertion.
+the maximum is the setup time minus the smallest insertion. The figures of
+the CI run of commit cf4e437 are given below, in ns.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Clock insertion, largest and smallest | 0.331, 0.327 | 0.156, 0.142 |
+| Register setup and hold | 0.158, -0.070 | 0.070, -0.030 |
+| Minimum and maximum output delay | -0.261, -0.170 | -0.126, -0.071 |
+
+The routed logic has 0 violations, a worst setup slack of 2.849 ns and a
+worst hold slack of 0.124 ns. The worst hold path is inside the logic, from
+the first to the second flop of the TEST synchroniser at the fast corner. The
+flow takes about 8 minutes on one core.
 
 ## 7 Sign-off
 
@@ -344,45 +404,63 @@ with the extracted array almost all of an iteration's cost is in the device
 models (86% of the transient of a 150 ns run of the march deck of commit
 2cda56f at tt was spent loading the devices). The table below is made by
 `python3 scripts/budget.py build/signoff/sram16x16 build/signoff/sram_array`
-from the CI run of commit f41d3ce (`bash .ci/run` in a fresh clone with an
+from the CI run of commit cf4e437 (`bash .ci/run` in a fresh clone with an
 empty HOME, 8 cores). A run's CPU time is taken as the wall time of its
-single-threaded ngspice run, from the writing of its deck to the last write of
-its log, so it grows when the machine is loaded. The planted faults' runs are
-not in the table.
+single-threaded ngspice run, or of a command bench's command, from the
+writing of its deck or command line to the last write of its log, so it
+grows when the machine is loaded. A command bench's iterations are those of
+its own ngspice decks. The planted faults' runs are not in the table.
 
 | Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |
 |---|---|---|---|---|---|
+| sram16x16 | bist_flow | 1 | not printed | 8.3 | 8.3 |
+| sram16x16 | bist_sim | 1 | not printed | 0.1 | 0.1 |
 | sram16x16 | column | 300 | not printed | 56.6 | 0.3 |
-| sram16x16 | current | 1 | 8,044 | 4.6 | 4.6 |
-| sram16x16 | hold_snm | 300 | not printed | 10.1 | 0.1 |
-| sram16x16 | leakage | 1 | 1,560 | 1.9 | 1.9 |
-| sram16x16 | march | 5 | 336,357 | 197.2 | 42.8 |
-| sram16x16 | pattern | 5 | 40,049 | 24.3 | 5.5 |
-| sram16x16 | power | 10 | 13,754 | 0.1 | 0.0 |
-| sram16x16 | read | 10 | 38,320 | 30.2 | 3.6 |
-| sram16x16 | retention | 4 | 8,601 | 9.8 | 2.6 |
-| sram16x16 | retention_snm | 300 | not printed | 3.7 | 0.0 |
-| sram16x16 | sa_offset | 150 | not printed | 7.7 | 0.1 |
-| sram16x16 | wakeup | 10 | 19,726 | 20.0 | 2.3 |
+| sram16x16 | current | 1 | 7,403 | 4.6 | 4.6 |
+| sram16x16 | hold_snm | 300 | not printed | 9.8 | 0.1 |
+| sram16x16 | leakage | 1 | 1,560 | 2.1 | 2.1 |
+| sram16x16 | march | 5 | 336,357 | 200.4 | 43.5 |
+| sram16x16 | model | 5 | 39,357 | 15.7 | 3.6 |
+| sram16x16 | model_read | 5 | 22,175 | 4.1 | 0.9 |
+| sram16x16 | pattern | 5 | 37,837 | 23.3 | 5.2 |
+| sram16x16 | power | 10 | 13,754 | 0.2 | 0.0 |
+| sram16x16 | read | 10 | 33,895 | 27.1 | 3.1 |
+| sram16x16 | retention | 4 | 6,955 | 8.8 | 2.5 |
+| sram16x16 | retention_snm | 300 | not printed | 3.8 | 0.0 |
+| sram16x16 | sa_offset | 150 | not printed | 7.3 | 0.1 |
+| sram16x16 | wakeup | 10 | 15,643 | 19.0 | 2.2 |
 | sram16x16 | write | 10 | not printed | 0.3 | 0.0 |
-| sram16x16 | write_margin | 300 | not printed | 8.8 | 0.1 |
-| sram_array | array_split | 10 | 8,301 | 7.9 | 1.2 |
-| all | all | 1416 | | 383.3 | |
+| sram16x16 | write_margin | 300 | not printed | 8.1 | 0.0 |
+| sram_array | array_split | 10 | 8,301 | 7.6 | 0.9 |
+| all | all | 1428 | | 407.1 | |
 
-The whole CI run took 52 minutes (3,094 s) on 8 cores, under the 60-minute
+The whole CI run took 54 minutes (3,250 s) on 8 cores: 51.5 minutes of
+sign-off runs and 2.6 minutes of planted faults. That is under the 60-minute
 bound of the plan and over the specification's aim of 30 minutes and 250
-CPU-minutes. The march sets it: its five runs started 8 to 10 minutes in,
-after the runs of the locked rows listed before it, and took 37 to 42 minutes
-each (63,290 at ss_cold, 63,631 at sf_hot, 64,682 at fs_cold, 71,774 at tt
-and 72,980 at ff_hot iterations, about 34 ms an iteration). The march is held
-to 35,000 iterations at one corner, and this is not met; it stands in
-signoff/pending. The planted faults took 5 s after the other runs.
+CPU-minutes. The march sets it: its five runs started 7.7 to 9.3 minutes in,
+after the runs of the locked rows listed before it, and took 37.8 to 43.5
+minutes each (63,290 at ss_cold, 63,631 at sf_hot, 64,682 at fs_cold, 71,774
+at tt and 72,980 at ff_hot iterations, about 35 ms an iteration). The march
+is held to 35,000 iterations at one corner, and this is not met; it stands in
+signoff/pending. The model, model_read, bist_sim and bist_flow benches added
+28 CPU-minutes to the run of commit f41d3ce.
 
-Against the CI run of commit 3cdaa03 (69 minutes, 537 CPU-minutes), two
-changes were made to the circuit, each judged by its figures at every corner
-in this run. The iteration counts compare exactly; the CPU-minutes also
+The first CI run with the model and the self-test flow, of commit 75ae702,
+took about 67 minutes and failed (doc/failures/ci_over_an_hour.md,
+model_ready_rounding.md and flow_parallel_make.md). The changes below were
+made for the run of commit cf4e437.
+
+| Change | Effect |
+|---|---|
+| The model's own read access is judged on a bench of its own, model_read, which runs the block decks and the model without the transistor read | the planted model fault took about 2.5 minutes at the end of the run instead of 7.5 |
+| The read, pattern, wake-up, current and retention decks end at the clock edge after their last access, 0.2 ns after its strobe, instead of one idle cycle later | iterations 11.5% fewer in read, 20.7% in wakeup, 5.5% in pattern, 8.0% in current and 19.1% in retention; every figure of these rows as in the run of commit f41d3ce |
+| Nothing else runs on the machine during CI | with the two changes above, the march took 37.8 to 43.5 minutes a corner instead of 44 to 50 |
+
+Earlier, against the CI run of commit 3cdaa03 (69 minutes, 537 CPU-minutes),
+two changes were made to the circuit for the run of commit f41d3ce, each
+judged by its figures at every corner in that run. The iteration counts compare exactly; the CPU-minutes also
 follow the machine, which ran the march decks at 48 ms an iteration in that
-run and at about 34 ms in this one, with about 3% fewer transistors. With
+run and at about 34 ms in that of commit f41d3ce, with about 3% fewer transistors. With
 both changes the march took from 0.01% fewer (ff_hot) to 1.1% more (ss_cold)
 iterations than in that run, and DONE rose at 822.2 to 823.1 ns over the five
 corners (822.2 to 823.2 ns in the CI run of commit 2cda56f).

@@ -47,7 +47,7 @@ The macro has the ports below.
 ## 3 Timing
 
 The timing below was simulated by `signoff run` in the CI run of commit
-f41d3ce. Each holds at every corner of the configuration (tt, ss_cold, ff_hot,
+cf4e437. Each holds at every corner of the configuration (tt, ss_cold, ff_hot,
 sf_hot and fs_cold) at -40 and 85 C, and the worst is given with its corner.
 Read access is measured from CLK to the last DOUT bit, with every DOUT loaded
 by a kit buf_1 and 10 fF of wire.
@@ -94,34 +94,54 @@ of section 5 is taken at a 20 ns cycle (50 MHz).
 
 The table below gives the worst figure of every row of the specification and
 of the project over its corners, temperatures and mismatch samples, from
-`signoff run` in the CI run of commit f41d3ce. A mismatch row is held to its
+`signoff run` in the CI run of commit cf4e437. A mismatch row is held to its
 mean minus 3 sigma over 30 samples with fixed seeds.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, CLK to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array | CI f41d3ce, read |
-| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI f41d3ce, hold_snm |
-| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI f41d3ce, write_margin |
-| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array | CI f41d3ce, wakeup |
-| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array | CI f41d3ce, leakage |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array | CI f41d3ce, current |
-| March of 80 operations | passes | passes | every corner | extracted array | CI f41d3ce, march |
-| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI f41d3ce, pattern |
-| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI f41d3ce, pattern |
-| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples | CI f41d3ce, column |
-| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI f41d3ce, column |
-| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI f41d3ce, write |
-| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI f41d3ce, retention_snm |
-| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic | CI f41d3ce, power |
-| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI f41d3ce, array_split |
-| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples | CI f41d3ce, sa_offset |
-| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI f41d3ce, retention |
-| Model against extracted array | within 15% | not built | | | |
-| Self-test bench, reset test, flow | | not built | | | |
+| Read access, CLK to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array | CI cf4e437, read |
+| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI cf4e437, hold_snm |
+| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI cf4e437, write_margin |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array | CI cf4e437, wakeup |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array | CI cf4e437, leakage |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array | CI cf4e437, current |
+| March of 80 operations | passes | passes | every corner | extracted array | CI cf4e437, march |
+| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI cf4e437, pattern |
+| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI cf4e437, pattern |
+| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples | CI cf4e437, column |
+| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI cf4e437, column |
+| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI cf4e437, write |
+| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI cf4e437, retention_snm |
+| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic | CI cf4e437, power |
+| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI cf4e437, array_split |
+| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples | CI cf4e437, sa_offset |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI cf4e437, retention |
+| Model read access against the extracted array | within 15% | 6.12% | ss_cold | model and extracted array | CI cf4e437, model |
+| Model read access | at most 5 ns | 4.00 ns | ss_cold | model | CI cf4e437, model_read |
+| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI cf4e437, bist_sim |
+| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI cf4e437, bist_sim |
+| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI cf4e437, bist_flow |
+| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI cf4e437, bist_flow |
+| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI cf4e437, bist_flow |
 
 The array's own configuration (signoff/sram_array.toml) passes DRC and LVS in
-the same run, and its bitline split row is met at every corner. The rows that
-are not built yet, and every other open item, are listed in signoff/pending.
+the same run, and its bitline split row is met at every corner. Both
+configurations ended SIGNOFF PASS. The items still open (the march's
+simulation budget and the march crossings) are listed in signoff/pending.
+
+The model's read access is the sum of the clock-to-wordline delay, the
+bitline development that the replica times, the sense amplifier delay at the
+split it sees and the output delay, each taken from block simulations at the
+same corner (the README, section 5). It is given below against the
+transistor read of the same corner, from the model bench of the same run.
+
+| Corner          | Model    | Transistors | Error |
+|-----------------|----------|-------------|-------|
+| tt, 25 C        | 2.397 ns | 2.496 ns    | 3.97% |
+| ss_cold, -40 C  | 3.997 ns | 4.258 ns    | 6.12% |
+| ff_hot, 85 C    | 1.663 ns | 1.674 ns    | 0.68% |
+| sf_hot, 85 C    | 2.961 ns | 3.123 ns    | 5.18% |
+| fs_cold, -40 C  | 3.130 ns | 3.329 ns    | 5.98% |
 
 Figures 1 and 2 show every mismatch sample of the hold SNM and write margin
 rows at each corner and temperature, with the limit of the row. They are made
@@ -142,8 +162,8 @@ from the start and adds the VDD and VDDA currents, averaged from 50 to 99 ns.
 
 | Figure                                               | Value            | Where                | Source          | Run                    |
 |------------------------------------------------------|------------------|----------------------|-----------------|------------------------|
-| Supply current, 50 MHz, reads and writes alternating | 125.7 uA         | tt                   | extracted array | CI f41d3ce, current    |
-| Power-down leakage, mixed columns                    | 0.560 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI f41d3ce, leakage    |
+| Supply current, 50 MHz, reads and writes alternating | 125.7 uA         | tt                   | extracted array | CI cf4e437, current    |
+| Power-down leakage, mixed columns                    | 0.560 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI cf4e437, leakage    |
 | Power-down leakage, all zeros or all ones            | 0.528 uA         | ff_hot, 1.32 V, 85 C | extracted array | crossings on a23ee9b   |
 | Power-down leakage, four ones in every column        | 0.552 uA         | ff_hot, 1.32 V, 85 C | extracted array | crossings on a23ee9b   |
 | VDDP in power-down                                   | 0.18 mV          | ff_hot, 1.32 V, 85 C | extracted array | sweep on 464cfda, 85 C |
@@ -154,7 +174,7 @@ With 2 us of power-down instead of 100 ns the leakage changed by 0.012%
 
 The leakage over temperature at the fast corner and 1.32 V is given below and
 in figure 3. It was run outside CI by `make sweeps` (scripts/sweep.py) on
-commit 464cfda, whose circuit is that of commit f41d3ce, and is recorded in
+commit 464cfda, whose circuit is that of commit cf4e437, and is recorded in
 doc/sweep_leakage.csv. Each point is `signoff sim signoff/sram16x16.toml
 leakage --corner ff_hot --at vdd=1.32 --at vdda=1.32 --at temp=T`.
 
@@ -225,7 +245,19 @@ all.
 
 In the march testbench, with TEST high, PD released at 1 ns and a 10 ns
 cycle, DONE rose at 822.2 to 823.1 ns over the five corners with PASS high
-(CI run of commit f41d3ce, extracted array).
+(CI run of commit cf4e437, extracted array).
+
+The self-test logic is also verified on its own, in Icarus around the model,
+by scripts/bist_sim.py on both the synthesised netlist and the RTL: every one
+of the 80 operations is checked at the core's side of the multiplexer, TEST
+is raised at ten phases of CLK and held high through power-downs, and two
+stuck-at bits and two coupling faults in the model's words each clear PASS.
+After a power-up from unknown inputs no output of the logic is unknown. In
+the stock OpenROAD flow with the kit's slow and fast Liberty and a 5% derate,
+the routed logic has a worst setup slack of 2.849 ns, a worst hold slack of
+0.124 ns and no violation (CI run of commit cf4e437). The hold check on the
+outputs into the core's registers takes minus the core's largest clock
+insertion plus their hold time as its minimum output delay.
 
 ## 8 Layout
 
