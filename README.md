@@ -236,7 +236,8 @@ The replica's two read stacks discharge its bitline at twice a cell's rate
 until the detector trips, and the bitline voltages are integrated as `real`
 quantities in 1 ps steps. t_sense is interpolated in the logarithm of the
 split, and the rising and falling DOUT bits take their own output delays. A
-split at or below the smallest one that the sense deck resolved gives X.
+split below the smallest one that the sense deck resolved in both
+polarities gives X.
 
 The model bench (benches/model.py, command bench `model`) takes every timing
 parameter from block simulations of the same corner, through
@@ -324,9 +325,10 @@ and the routing violations (detailed-route DRC, unrouted and antenna nets).
 Before the flow it simulates the control block from $SIGNOFF_NETLIST at ss
 1.08 V and ff 1.32 V, each at -40 and 85 C: the clock insertion from the CLK
 pin to its input registers and their setup and hold time, each found by a
-bisection of ten steps. The minimum output delay on the self-test outputs is
-minus the sum of the largest insertion and the hold time at each corner, and
-the maximum is the setup time minus the smallest insertion. The figures of
+bisection of eight steps from a 1 ns bracket. The minimum output delay on
+the self-test outputs is minus the sum of the largest insertion and the hold
+time at each corner, and the maximum is the setup time minus the smallest
+insertion. The figures of
 the CI run of commit cf4e437 are given below, in ns.
 
 | Figure | Slow | Fast |
