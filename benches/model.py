@@ -7,9 +7,10 @@
 Usage: python3 benches/model.py [--model-only]
 
 Simulates the blocks of the read path through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, runs model/sram16x16.sv in Icarus with the parameters found,
-runs the transistor read deck of the same corner, and prints read_error_pct.
-With --model-only it stops after the model and prints its figures alone.
+$SIGNOFF_NETLIST, and the whole macro in power-down, idle and in a write, runs
+model/sram16x16.sv in Icarus with the parameters found, runs the transistor
+read deck of the same corner, and prints read_error_pct. With --model-only it
+simulates the read path's blocks alone and prints the model's read figures.
 """
 
 import math
@@ -18,6 +19,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import generate
 
 ROOT = Path(__file__).resolve().parent.parent
 WORDS = 16
@@ -97,7 +100,7 @@ def error_pct(model, transistor):
 # ------------------------------------------------------------------------------
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDA", "SIGNOFF_TEMP", "PDK_ROOT"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
@@ -128,6 +131,16 @@ def header_lines(env):
 
 def tied(name, node, level):
     return f"v{name} {node} 0 {level}"
+
+
+def closed(lines, env):
+    """A deck's text with the corner's supplies set again after its body.
+
+    The last .param of a name wins, so a deck's own vdd or vdda would otherwise
+    override the corner's from the header.
+    """
+    corner = [f".param vdd={env['SIGNOFF_VDD']}", f".param vdda={env['SIGNOFF_VDDA']}"]
+    return "\n".join(list(lines) + corner + [".end"]) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -228,91 +241,236 @@ def row_deck(env):
     lines.append("meas tran vload_from find v(blb15) at=rwl0_at")
     lines.append("meas tran vload_to find v(blb15) at=sae_at")
     lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return closed(lines, env)
 
 
 # ------------------------------------------------------------------------------
-# Sense deck: replica load, sense amplifier delay and output delay
+# Sense deck: sense amplifier delay and output delay
 # ------------------------------------------------------------------------------
-# SAE comes from the replica's own driver with every sense amplifier on it. The
-# sense amplifiers see fixed splits from sources, reversed in the first access
-# so that every output latch changes in the second, measured one.
+# Every column has its bitlines on the extracted array with all wordlines low,
+# its own precharge, write driver, sense amplifier and output latch, and SAE
+# comes from the replica's driver with all 16 sense amplifiers on it. One read
+# stack, sized as a cell's, discharges the low bitline of each column from its
+# own wordline, which rises early enough to reach the column's split when SAE
+# fires and stays high until the latch has resolved. The wordlines are placed
+# from the replica deck's SAE time and the row deck's cell current. The splits
+# are measured as SAE starts to rise (10% of VDD), so the table holds what the
+# bitlines gave the sense amplifiers, and their kickback is in the delay.
+# The output latches start in the opposite state, so that every output changes.
 
-def sense_deck(env):
+SENSE_PRECHARGE_OFF = 1.0    # ns, pin edge of the precharge gate
+SENSE_RWLR = 3.0             # ns, pin edge of the replica wordline
+EDGE = 0.1                   # ns, source edges
+
+
+def sense_columns():
+    """(bit, target split in mV, reads one) of all 16 columns.
+
+    Each split is read as a one in an even column and as a zero in the odd
+    column after it. BLB of a column lies beside BL of the next, so the two low
+    bitlines of a pair fall side by side at the same rate, as in a read, and
+    every other pair of neighbours holds two high bitlines.
+    """
+    columns = []
+    for bit in range(BITS):
+        index = min(bit // 2, len(SPLITS_MV) - 1)
+        columns.append((bit, SPLITS_MV[index], 1 - bit % 2))
+    return columns
+
+
+def sense_deck(env, timing):
+    """timing: c_bitline_ff and i_cell_ua from the row deck, t_rwlr_sae_ns and t_wordline_ns from the replica deck."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = ["* model_sense: replica load, sense amplifier and output delays"] + header_lines(env)
+    columns = sense_columns()
+    sae_expected = SENSE_RWLR + EDGE / 2 + timing["t_rwlr_sae_ns"]
+    release = sae_expected + 2.0
+    stop = sae_expected + 3.5
+
+    lines = ["* model_sense: sense amplifier and output delays on driven bitlines"] + header_lines(env)
     lines += [f".include {ROOT / 'spice/sram_replica.sp'}", ""]
-    lines += ["vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vvio vio 0 {vdd}", ""]
+    lines += ["vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vvio vio 0 {vdd}", tied("low", "low", 0), ""]
 
     # VDDP through the periphery header, which drops as the sense amplifiers fire
-    lines.append(tied("low", "low", 0))
     lines.append("xpower low low vddp pchb_power clamp_power iso_power rstb_power cken_power vdd 0 sram_power")
     lines.append("")
 
-    # phases in ns: precharge off 1.0 to 2.4 with the replica load measured from 1.2
-    # to 2.2, first access at 3.7, second access at 7.7
-    lines.append("vpch pch_s 0 pwl(0 0 1.0n 0 1.1n {vdd} 2.4n {vdd} 2.5n 0 3.4n 0 3.5n {vdd} 6.0n {vdd} 6.1n 0 7.4n 0 7.5n {vdd})")
+    # precharge, replica wordline and the column wordlines
+    lines.append(f"vpch pch_s 0 pwl(0 0 {SENSE_PRECHARGE_OFF}n 0 {SENSE_PRECHARGE_OFF + 0.1}n {{vdd}} "
+                 f"{release + 0.3:.3f}n {{vdd}} {release + 0.4:.3f}n 0)")
     lines.append("xbpch pchb pch_s vio 0 sg13g2_buf_4")
-    lines.append("vrwl rwl_s 0 pwl(0 0 3.7n 0 3.8n {vdd} 5.7n {vdd} 5.8n 0 7.7n 0 7.8n {vdd})")
+    lines.append(f"vrwl rwl_s 0 pwl(0 0 {SENSE_RWLR}n 0 {SENSE_RWLR + 0.1}n {{vdd}} {release:.3f}n {{vdd}} {release + 0.1:.3f}n 0)")
     lines.append("xbrwl rwlr rwl_s vio 0 sg13g2_buf_1")
-    lines.append(f"iload xreplica.rbl 0 pwl(0 0 1.2n 0 1.21n {INJECTED_UA}u 2.2n {INJECTED_UA}u 2.21n 0)")
     lines.append(tied("ckhi", "cken", "{vdd}"))
     lines.append("xreplica rwlr pchb cken low sae vdda vddp 0 sram_replica")
     lines.append("")
 
-    # sense amplifiers on fixed splits
-    columns = []
-    for index, split in enumerate(SPLITS_MV):
-        columns.append((index, split, 1))
-        columns.append((index + len(SPLITS_MV), split, 0))
-    while len(columns) < BITS:
-        columns.append((len(columns), SPLITS_MV[-1], len(columns) % 2))
+    # array as the bitline load, every wordline low
+    bl = " ".join(f"bl{bit}" for bit in range(BITS))
+    blb = " ".join(f"blb{bit}" for bit in range(BITS))
+    lows = " ".join(["low"] * (2 * WORDS))
+    lines.append(f"xarray {bl} {blb} {lows} vdda 0 sram_array")
+    lines.append("")
+
+    # columns
     for bit, split, one in columns:
-        # one: BLB low in the second access, so the column reads 1
-        low_second = f"{{vdda-{split}m}}"
-        first_bl, second_bl = (low_second, "{vdda}") if one else ("{vdda}", low_second)
-        first_blb, second_blb = second_bl, first_bl
-        lines.append(f"vbl{bit} bl{bit} 0 pwl(0 {first_bl} 6.5n {first_bl} 6.6n {second_bl})")
-        lines.append(f"vblb{bit} blb{bit} 0 pwl(0 {first_blb} 6.5n {first_blb} 6.6n {second_blb})")
+        low_side = f"blb{bit}" if one else f"bl{bit}"
+        lead = timing["c_bitline_ff"] * split * 1e-3 / timing["i_cell_ua"]
+        rise = max(sae_expected - lead - timing["t_wordline_ns"] - EDGE / 2, SENSE_PRECHARGE_OFF + 0.5)
+        lines.append(f"vcw{bit} cw{bit}_s 0 pwl(0 0 {rise:.3f}n 0 {rise + 0.1:.3f}n {{vdda}} {release:.3f}n {{vdda}} {release + 0.1:.3f}n 0)")
+        lines.append(f"xbcw{bit} cw{bit} cw{bit}_s vdda 0 sg13g2_buf_1")
+        lines.append(f"xra{bit} {low_side} cw{bit} rs{bit} 0 sg13_lv_nmos w=0.30u l=0.13u   $ a cell's read stack")
+        lines.append(f"xrd{bit} rs{bit} vdda 0 0 sg13_lv_nmos w=0.30u l=0.13u")
+        lines.append(f"xpre{bit} bl{bit} blb{bit} pchb vdda sram_precharge")
+        lines.append(f"xwrite{bit} bl{bit} blb{bit} low low vddp 0 sram_write_driver")
         lines.append(f"xsense{bit} bl{bit} blb{bit} sae set{bit} clear{bit} vddp 0 sram_sense_amp")
         lines.append(f"xdout{bit} set{bit} clear{bit} low dout{bit} vddp vdd 0 sram_dout")
         lines.append(f"xload{bit} dload{bit} dout{bit} vio 0 sg13g2_buf_1")
         lines.append(f"xwire{bit} dout{bit} 0 cparasitic c=10f")
-    lines.append(".ic v(xreplica.rbl)={vdda} v(vddp)={vdd}")
     lines.append("")
 
-    saves = ["v(rwlr)", "v(sae)", "v(xreplica.rbl)"]
-    for bit, _, _ in columns[:2 * len(SPLITS_MV)]:
-        saves += [f"v(set{bit})", f"v(clear{bit})", f"v(dout{bit})"]
+    # initial states: bitlines precharged, array holding zeros, latches holding the other value
+    nodes = [f"v(bl{bit})={{vdda}} v(blb{bit})={{vdda}}" for bit in range(BITS)]
+    nodes += [f"v(xdout{bit}.q)={'0' if one else '{vdd}'} v(xdout{bit}.qb)={'{vdd}' if one else '0'}"
+              for bit, _, one in columns]
+    nodes += [f"v(xarray.xcell{word}_{bit}_q)=0 v(xarray.xcell{word}_{bit}_qb)={{vdda}}"
+              for word in range(WORDS) for bit in range(BITS)]
+    nodes += ["v(xreplica.rbl)={vdda}", "v(vddp)={vdd}"]
+    for first in range(0, len(nodes), 4):
+        lines.append(".ic " + " ".join(nodes[first:first + 4]))
+    lines.append("")
+
+    saves = ["v(sae)"]
+    for bit, _, _ in columns:
+        saves += [f"v(bl{bit})", f"v(blb{bit})", f"v(set{bit})", f"v(clear{bit})", f"v(dout{bit})"]
     lines.append(".save " + " ".join(saves))
     lines.append(".options method=gear reltol=1e-3 klu")
     lines.append("")
 
     half = vdd / 2
-    lines += [".control", "tran 0.05n 17.7n uic", "rusage traniter", f"let half = {half}"]
-    lines.append("meas tran vload_from find v(xreplica.rbl) at=1.2n")
-    lines.append("meas tran vload_to find v(xreplica.rbl) at=2.2n")
-    lines.append("meas tran sae_at when v(sae)=$&half td=7.6n rise=1")
-    for bit, split, one in columns[:2 * len(SPLITS_MV)]:
+    lines += [".control", f"tran 0.05n {stop:.3f}n uic", "rusage traniter", f"let half = {half}"]
+    lines.append(f"meas tran sae_at when v(sae)=$&half td={SENSE_RWLR}n rise=1")
+    lines.append(f"meas tran sae_start when v(sae)={0.1 * vdd} td={SENSE_RWLR}n rise=1")
+    for bit, split, one in columns:
         node = f"set{bit}" if one else f"clear{bit}"
-        lines.append(f"meas tran sense{bit} trig v(sae) val=$&half td=7.6n rise=1 targ v({node}) val=$&half td=7.6n fall=1")
-        lines.append(f"meas tran level{bit} find v(dout{bit}) at=17.6n")
-    top_one, top_zero = len(SPLITS_MV) - 1, 2 * len(SPLITS_MV) - 1
-    lines.append(f"meas tran out_rise trig v(set{top_one}) val=$&half td=7.6n fall=1 targ v(dout{top_one}) val={0.9 * vdd} td=7.6n rise=1")
-    lines.append(f"meas tran out_fall trig v(clear{top_zero}) val=$&half td=7.6n fall=1 targ v(dout{top_zero}) val={0.1 * vdd} td=7.6n fall=1")
+        high, low = (f"bl{bit}", f"blb{bit}") if one else (f"blb{bit}", f"bl{bit}")
+        lines.append(f"meas tran high{bit} find v({high}) at=sae_start")
+        lines.append(f"meas tran low{bit} find v({low}) at=sae_start")
+        lines.append(f"meas tran sense{bit} trig v(sae) val=$&half td={SENSE_RWLR}n rise=1 targ v({node}) val=$&half td={SENSE_RWLR}n fall=1")
+        lines.append(f"meas tran level{bit} find v(dout{bit}) at={stop - 0.1:.3f}n")
+    top_one = 2 * (len(SPLITS_MV) - 1)
+    top_zero = top_one + 1
+    lines.append(f"meas tran out_rise trig v(set{top_one}) val=$&half td={SENSE_RWLR}n fall=1 "
+                 f"targ v(dout{top_one}) val={0.9 * vdd} td={SENSE_RWLR}n rise=1")
+    lines.append(f"meas tran out_fall trig v(clear{top_zero}) val=$&half td={SENSE_RWLR}n fall=1 "
+                 f"targ v(dout{top_zero}) val={0.1 * vdd} td={SENSE_RWLR}n fall=1")
     lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n", columns
+    return closed(lines, env), columns
+
+
+# ------------------------------------------------------------------------------
+# Replica deck: sense enable timing and replica load
+# ------------------------------------------------------------------------------
+# The replica, with 16 sense amplifiers on SAE, is timed from the same pin
+# edges as in the sense deck to SAE at 10% of VDD, together with a column
+# wordline's buffer into one read gate. The precharge then restores the replica bitline, and a fixed
+# current drawn from it with the precharge off and RWLR low gives its load.
+
+def replica_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = ["* model_replica: sense enable timing and replica load"] + header_lines(env)
+    lines += [f".include {ROOT / 'spice/sram_replica.sp'}", ""]
+    lines += ["vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vvio vio 0 {vdd}", tied("low", "low", 0), ""]
+    lines.append("xpower low low vddp pchb_power clamp_power iso_power rstb_power cken_power vdd 0 sram_power")
+    lines.append(f"vpch pch_s 0 pwl(0 0 {SENSE_PRECHARGE_OFF}n 0 {SENSE_PRECHARGE_OFF + EDGE}n {{vdd}} "
+                 f"6.0n {{vdd}} 6.1n 0 7.0n 0 7.1n {{vdd}})")
+    lines.append("xbpch pchb pch_s vio 0 sg13g2_buf_4")
+    lines.append(f"vrwl rwl_s 0 pwl(0 0 {SENSE_RWLR}n 0 {SENSE_RWLR + EDGE}n {{vdd}} 5.5n {{vdd}} 5.6n 0)")
+    lines.append("xbrwl rwlr rwl_s vio 0 sg13g2_buf_1")
+    lines.append(tied("ckhi", "cken", "{vdd}"))
+    lines.append("xreplica rwlr pchb cken low sae vdda vddp 0 sram_replica")
+    for bit in range(BITS):
+        lines.append(f"xsense{bit} vdda vdda sae set{bit} clear{bit} vddp 0 sram_sense_amp")
+    lines.append(f"vcw cw_s 0 pwl(0 0 {SENSE_RWLR}n 0 {SENSE_RWLR + EDGE}n {{vdda}})")
+    lines.append("xbcw cw cw_s vdda 0 sg13g2_buf_1")
+    lines.append("xra vdda cw rs 0 sg13_lv_nmos w=0.30u l=0.13u")
+    lines.append("xrd rs vdda 0 0 sg13_lv_nmos w=0.30u l=0.13u")
+    lines.append(f"iload xreplica.rbl 0 pwl(0 0 7.5n 0 7.51n {INJECTED_UA}u)")
+    lines.append(".ic v(xreplica.rbl)={vdda} v(vddp)={vdd}")
+    lines.append(".save v(xreplica.rbl) v(rwl_s) v(sae) v(cw_s) v(cw)")
+    lines.append(".options method=gear reltol=1e-3 klu")
+    lines += [".control", "tran 0.05n 8.6n uic", "rusage traniter", f"let half = {vdd / 2}"]
+    lines.append(f"meas tran rwlr_sae trig v(rwl_s) val=$&half rise=1 targ v(sae) val={0.1 * vdd} rise=1")
+    half_array = float(env["SIGNOFF_VDDA"]) / 2
+    lines.append(f"meas tran wordline trig v(cw_s) val={half_array} rise=1 targ v(cw) val={half_array} rise=1")
+    lines.append("meas tran vload_from find v(xreplica.rbl) at=7.5n")
+    lines.append("meas tran vload_to find v(xreplica.rbl) at=8.5n")
+    lines.append(".endc")
+    return closed(lines, env)
+
+
+# ------------------------------------------------------------------------------
+# Supply deck: power-down leakage, idle current and charge per access
+# ------------------------------------------------------------------------------
+# The whole macro from an operating point in power-down with the leakage
+# bench's data, so the power-down state is settled at once. PD falls at 11 ns,
+# and the clock stays low until t_PDCLK later. Word 0 is written with its
+# complement at 22 ns, the edge at 32 ns carries EN low, and the clock then
+# stops. Each charge is taken
+# over the cycle from 1 ns before its edge, less the idle current over the same
+# time. The idle current is averaged twice, so that the log shows how far it
+# has settled.
+
+SUPPLY_RELEASE = 11.0        # ns
+SUPPLY_WINDOWS = {"leak": (1.0, 10.5), "write": (21.0, 31.0), "clock": (31.0, 41.0),
+                  "settle": (40.0, 43.0), "idle": (43.0, 46.0)}
+
+
+def supply_bench():
+    bench = generate.Bench("supply", "power-down leakage, idle current and charge per write")
+    bench.preset = dict(generate.LEAKAGE_PATTERNS["half"])
+    bench.powered = False
+    bench.strobe = False
+    bench.release = SUPPLY_RELEASE
+    bench.pd = [(0.0, 1), (SUPPLY_RELEASE, 0)]
+    bench.first_edge = 22.0
+    bench.accesses = [generate.Access(True, True, 0, bench.preset[0] ^ 0xFFFF), generate.Access()]
+    bench.stop = 46.5
+    for name, (start, stop) in SUPPLY_WINDOWS.items():
+        kind = "avg" if name in ("leak", "settle", "idle") else "integ"
+        bench.extra += [f"meas tran {name}_vdd {kind} i(vvdd) from={start}n to={stop}n",
+                        f"meas tran {name}_vdda {kind} i(vvdda) from={start}n to={stop}n"]
+    return bench
+
+
+def stopped_clock(lines, first, stop):
+    """The bench's clock as a PWL that rises first at or after first and falls for the last time before stop."""
+    for number, line in enumerate(lines):
+        match = re.match(r"^vclk clk_s 0 pulse\(0 \{vdd\} ([0-9.]+)n ([0-9.]+)n ([0-9.]+)n ([0-9.]+)n ([0-9.]+)n\)$", line)
+        if match:
+            start, edge, _, width, period = (float(value) for value in match.groups())
+            points, rise = ["0 0"], start
+            while rise < first - 1e-9:
+                rise += period
+            while rise + edge + width + edge < stop:
+                points.append(f"{rise:.3f}n 0 {rise + edge:.3f}n {{vdd}} {rise + edge + width:.3f}n {{vdd}} {rise + 2 * edge + width:.3f}n 0")
+                rise += period
+            lines[number] = f"vclk clk_s 0 pwl({' '.join(points)})"
+            return lines
+    raise BenchError("the supply deck has no clock source")
+
+
+def supply_deck(env):
+    bench = supply_bench()
+    lines = stopped_clock(generate.deck(bench), SUPPLY_RELEASE + generate.T_PDCLK, 37.5)
+    return macro_deck(env, lines)
 
 
 # ------------------------------------------------------------------------------
 # Plain decks: power-down release and the transistor read
 # ------------------------------------------------------------------------------
 
-def bench_deck(env, name):
-    """A plain deck of benches/ with the netlist in place of the blocks' own files."""
-    source = (ROOT / f"benches/{name}.sp").read_text().splitlines()
+def macro_deck(env, source):
+    """A whole-macro deck of benches/ with the netlist in place of the listed blocks' own files."""
     # The self-test logic's kit cells follow the netlist, whose own copies of
     # the cells that the blocks use come first and stand.
     kit = Path(env["PDK_ROOT"]) / KIT_SPICE
@@ -325,7 +483,34 @@ def bench_deck(env, name):
                 continue
             line = f".include {ROOT / path}"
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    while lines and lines[-1].strip() in ("", ".end"):
+        lines.pop()
+    return closed(lines, env)
+
+
+def bench_deck(env, name, measures=()):
+    """A plain deck of benches/, with more measures and the nodes they read where asked."""
+    lines = (ROOT / f"benches/{name}.sp").read_text().splitlines()
+    if measures:
+        saves = [number for number, line in enumerate(lines) if line.startswith(".save ")]
+        ends = [number for number, line in enumerate(lines) if line.strip() == ".endc"]
+        if len(saves) != 1 or len(ends) != 1:
+            raise BenchError(f"benches/{name}.sp has no single .save and .endc")
+        probes = [f"{kind}({node})" for line in measures for kind, node in re.findall(r"\b([vi])\(([^)]+)\)", line)]
+        lines[saves[0]] += " " + " ".join(dict.fromkeys(probes))
+        lines[ends[0]:ends[0]] = list(measures)
+    return macro_deck(env, lines)
+
+
+# Charge of the second read of the read deck, word 0 after word 15, from 1 ns
+# before its edge to 1 ns before the next, so every output changes.
+READ_WINDOW = (21.0, 31.0)
+
+
+def read_charge_measures():
+    start, stop = READ_WINDOW
+    return [f"meas tran read_vdd integ i(vvdd) from={start}n to={stop}n",
+            f"meas tran read_vdda integ i(vvdda) from={start}n to={stop}n"]
 
 
 def measured(log, names):
@@ -343,29 +528,29 @@ def measured(log, names):
 # Model run
 # ------------------------------------------------------------------------------
 
-def run_model(folder, parameters):
+def run_model(folder, bench, parameters, names):
+    """One testbench of model/ around the model, with the parameters as plusargs."""
     kit = Path(os.environ["PDK_ROOT"]) / KIT_VERILOG
     bist = ROOT / "build/sram_bist.v"
     if not bist.exists():
         raise BenchError("build/sram_bist.v is missing: run make bist")
-    binary = folder / "model_read.vvp"
-    sources = [ROOT / "model/model_read.sv", ROOT / "model/sram16x16.sv", bist,
+    binary = folder / f"{bench}.vvp"
+    sources = [ROOT / f"model/{bench}.sv", ROOT / "model/sram16x16.sv", bist,
                kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources],
                               capture_output=True, text=True)
     noise = [line for line in compiled.stderr.splitlines() if "sorry: ifnone" not in line]
-    (folder / "model_read.iverilog.log").write_text(compiled.stderr)
+    (folder / f"{bench}.iverilog.log").write_text(compiled.stderr)
     if compiled.returncode != 0 or noise:
         raise BenchError("iverilog failed: " + " | ".join(noise[:3]))
-    supplies = {"vdd_v": float(os.environ["SIGNOFF_VDD"]),
-                "vdda_v": float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))}
+    supplies = {"vdd_v": float(os.environ["SIGNOFF_VDD"]), "vdda_v": float(os.environ["SIGNOFF_VDDA"])}
     plusargs = [f"+{name}={value:.6g}" for name, value in {**supplies, **parameters}.items()]
     result = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True)
-    (folder / "model_read.log").write_text(result.stdout + result.stderr)
+    (folder / f"{bench}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError("the model read failed (see model_read.log)")
+        raise BenchError(f"{bench} failed (see {bench}.log)")
     values = figures(result.stdout, prefix="model")
-    require(values, ["t_access_ns", "read_errors"], "the model read")
+    require(values, names, bench)
     return values
 
 
@@ -397,33 +582,81 @@ def row_parameters(log, vdda):
     return parameters, checks
 
 
+def sense_timing(parameters, replica_log):
+    """What the sense deck needs to place its column wordlines, from the row and replica decks."""
+    values = measured(replica_log, {"rwlr_sae", "wordline"})
+    return {"c_bitline_ff": parameters["c_bitline_ff"], "i_cell_ua": parameters["i_cell0_ua"],
+            "t_rwlr_sae_ns": 1e9 * values["rwlr_sae"], "t_wordline_ns": 1e9 * values["wordline"]}
+
+
 def sense_parameters(log, columns, vdd):
-    names = {"vload_from", "vload_to", "out_rise", "out_fall", "sae_at"}
-    for bit, _, _ in columns[:2 * len(SPLITS_MV)]:
-        names |= {f"sense{bit}", f"level{bit}"}
+    """The delay table in measured splits, and the output delays.
+
+    Each point of the table takes the smaller split and the slower delay of its two
+    polarities, and the points are ordered by split. The offset that the model
+    holds a split to is the smallest split that both polarities resolved; a
+    column that read wrong has no delay.
+    """
+    names = {"out_rise", "out_fall", "sae_start"}
+    for bit, _, _ in columns:
+        names |= {f"high{bit}", f"low{bit}", f"level{bit}"}
     values = measured(log, names)
+    right = {bit: (values[f"level{bit}"] > 0.9 * vdd) if one else (values[f"level{bit}"] < 0.1 * vdd)
+             for bit, _, one in columns}
+    delays = measured(log, {f"sense{bit}" for bit, _, _ in columns if right[bit]})
+    count = len(SPLITS_MV)
+    points = []
+    for index in range(count):
+        pair = (2 * index, 2 * index + 1)
+        split = 1e3 * min(values[f"high{bit}"] - values[f"low{bit}"] for bit in pair)
+        resolved = all(right[bit] for bit in pair)
+        points.append((split, 1e9 * worst(delays[f"sense{bit}"] for bit in pair) if resolved else None))
+    points.sort()
+    splits = [split for split, _ in points]
+    if splits[0] <= 0 or any(later - earlier < 0.1 for earlier, later in zip(splits, splits[1:])):
+        raise BenchError("the measured splits are not distinct and positive: " + ", ".join(f"{split:.1f}" for split in splits))
+    resolved = [time is not None for _, time in points]
+    if not any(resolved):
+        raise BenchError("no split of the table was resolved in both polarities")
+    first = resolved.index(True)
+    if not all(resolved[first:]):
+        raise BenchError("a split larger than the smallest resolved one read wrong")
+    parameters = {"t_output_rise_ns": 1e9 * values["out_rise"], "t_output_fall_ns": 1e9 * values["out_fall"]}
+    for index, (split, time) in enumerate(points):
+        parameters[f"sense_split{index}_mv"] = split
+        parameters[f"t_sense{index}_ns"] = time if time is not None else points[first][1]
+    parameters["v_offset_mv"] = splits[first] * 0.999
+    return parameters
+
+
+def replica_parameters(log):
+    values = measured(log, {"vload_from", "vload_to"})
     drop = values["vload_from"] - values["vload_to"]
     if drop <= 0.01:
         raise BenchError(f"replica load not measured: its bitline fell {drop:.4f} V")
-    parameters = {
-        "c_replica_ff": 1e15 * INJECTED_UA * 1e-6 * 1e-9 / drop,
-        "t_output_rise_ns": 1e9 * values["out_rise"],
-        "t_output_fall_ns": 1e9 * values["out_fall"],
-    }
-    # Each split's delay is the slower of its two polarities. The offset the model
-    # holds a split to is the smallest split that both polarities resolved.
-    offset = None
-    for index, split in enumerate(SPLITS_MV):
-        one, zero = index, index + len(SPLITS_MV)
-        right = values[f"level{one}"] > 0.9 * vdd and values[f"level{zero}"] < 0.1 * vdd
-        if right and offset is None:
-            offset = split
-        parameters[f"sense_split{index}_mv"] = split
-        parameters[f"t_sense{index}_ns"] = 1e9 * worst([values[f"sense{one}"], values[f"sense{zero}"]])
-    if offset is None:
-        raise BenchError("no split of the table was resolved in both polarities")
-    parameters["v_offset_mv"] = offset * 0.999
-    return parameters
+    return {"c_replica_ff": 1e15 * INJECTED_UA * 1e-6 * 1e-9 / drop}
+
+
+def supply_parameters(supply_log, read_log):
+    """Currents in uA and charges in pC, VDD and VDDA together.
+
+    The charges of an access and of a clock edge without one are taken above the
+    idle current over the same time.
+    """
+    names = {f"{window}_{pin}" for window in SUPPLY_WINDOWS for pin in ("vdd", "vdda")}
+    values = measured(supply_log, names)
+    values.update(measured(read_log, {"read_vdd", "read_vdda"}))
+    total = {window: -(values[f"{window}_vdd"] + values[f"{window}_vdda"]) for window in [*SUPPLY_WINDOWS, "read"]}
+    idle_ua = 1e6 * total["idle"]
+    parameters = {"i_leakage_ua": 1e6 * total["leak"], "i_idle_ua": idle_ua}
+    windows = {**SUPPLY_WINDOWS, "read": READ_WINDOW}
+    for kind in ("read", "write", "clock"):
+        start, stop = windows[kind]
+        parameters[f"q_{kind}_pc"] = 1e12 * total[kind] - idle_ua * (stop - start) * 1e-3
+    wrong = [name for name, value in parameters.items() if value <= 0]
+    if wrong:
+        raise BenchError("not positive: " + ", ".join(f"{name} = {parameters[name]:.4g}" for name in wrong))
+    return parameters, {"i_idle_early_ua": 1e6 * total["settle"]}
 
 
 # ------------------------------------------------------------------------------
@@ -436,18 +669,28 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, env["PDK_ROOT"])
     vdd = float(env["SIGNOFF_VDD"])
-    vdda = float(os.environ.get("SIGNOFF_VDDA", vdd))
+    vdda = float(env["SIGNOFF_VDDA"])
+    whole = "--model-only" not in sys.argv[1:]
 
+    # read path blocks
     row_log = run_ngspice(folder, "model_row", row_deck(env))
     parameters, checks = row_parameters(row_log, vdda)
-    deck, columns = sense_deck(env)
-    sense_log = run_ngspice(folder, "model_sense", deck)
-    parameters.update(sense_parameters(sense_log, columns, vdd))
-
+    replica_log = run_ngspice(folder, "model_replica", replica_deck(env))
+    parameters.update(replica_parameters(replica_log))
+    deck, columns = sense_deck(env, sense_timing(parameters, replica_log))
+    parameters.update(sense_parameters(run_ngspice(folder, "model_sense", deck), columns, vdd))
     power_log = run_ngspice(folder, "power", bench_deck(env, "power"))
     parameters["t_ready_ns"] = measured(power_log, {"t_ready_ns"})["t_ready_ns"]
 
-    model = run_model(folder, parameters)
+    # supplies and the transistor read, whole macro
+    if whole:
+        supply_log = run_ngspice(folder, "model_supply", supply_deck(env))
+        read_log = run_ngspice(folder, "read", bench_deck(env, "read", read_charge_measures()))
+        supply, early = supply_parameters(supply_log, read_log)
+        parameters.update(supply)
+        checks.update(early)
+
+    model = run_model(folder, "model_read", parameters, ["t_access_ns", "t_bitline_ns", "split_mv", "read_errors"])
     if model["read_errors"] != 0:
         raise BenchError(f"the model read {model['read_errors']:.0f} bits wrong")
     for name, value in {**parameters, **checks}.items():
@@ -455,15 +698,17 @@ def main():
     print(f"t_sense_enable_model_ns = {model['t_bitline_ns']:.6g}")
     print(f"split_model_mv = {model['split_mv']:.6g}")
     print(f"t_access_model_ns = {model['t_access_ns']:.6g}")
-    if "--model-only" in sys.argv[1:]:
+    if not whole:
         return
+
+    supply = run_model(folder, "model_supply", parameters, ["i_pd_ua", "i_avg_ua"])
+    print(f"i_pd_model_ua = {supply['i_pd_ua']:.6g}")
+    print(f"i_avg_model_ua = {supply['i_avg_ua']:.6g}")
 
     # A transistor read with wrong bits prints no access time, so read_error_pct
     # is left out and its row fails.
-    read_log = run_ngspice(folder, "read", bench_deck(env, "read"))
     errors = measured(read_log, {"read_errors"})["read_errors"]
     transistor = measured(read_log, {"t_access_ns"}) if errors == 0 else None
-
     print(f"read_errors = {errors:.0f}")
     if transistor:
         print(f"t_access_ns = {transistor['t_access_ns']:.6g}")

@@ -43,9 +43,11 @@ module sram16x16 (
   real t_ready_ns;            // PD falling to the periphery's ready
   real t_pd_clock_ns;         // PD falling to the first clock edge that may carry EN
   real v_retention_v;         // lowest VDDA that keeps the data in power-down
-  real i_leakage_ua;          // VDD and VDDA in power-down
-  real q_access_pc;           // charge drawn from VDD per access
-  real i_idle_ua;             // standby, clock stopped, not separated from q_access
+  real i_leakage_ua;          // power-down, settled
+  real i_idle_ua;             // powered, clock stopped
+  real q_read_pc;             // charge of a read cycle above the idle current
+  real q_write_pc;            // charge of a write cycle above the idle current
+  real q_clock_pc;            // charge of a clock cycle with EN low above the idle current
 
   // ----------------------------------------------------------------------------
   // Read access
@@ -124,19 +126,19 @@ module sram16x16 (
     if (!$value$plusargs({name, "=%f"}, value)) value = default_value;
   endtask
 
-  // The defaults are the model bench's figures at tt and 25 C on the circuit
-  // of commit f41d3ce. The supply figures are not simulated by the model
-  // bench: they are the leakage row (ff_hot) and the supply current row (tt,
-  // 20 ns cycle, idle included) of the CI run of commit f41d3ce.
+  // The defaults are the model bench's figures at tt and 25 C from a run of
+  // `signoff sim` outside CI on the circuit of commit DEFAULTS_COMMIT. The
+  // supply figures are VDD and VDDA together.
   real default_v_cell [0:8] = '{1.20, 1.05, 0.90, 0.75, 0.60, 0.45, 0.30, 0.15, 0.00};
   real default_i_cell [0:8] = '{57.559, 56.4486, 55.152, 53.5742, 51.4718, 48.0556, 40.8998, 25.6525, 0.0701};
-  real default_t_sense [0:5] = '{0.247902, 0.236171, 0.220308, 0.204944, 0.186596, 0.180408};
+  real default_split [0:5] = '{7.933, 31.694, 84.547, 182.44, 385.89, 740.843};
+  real default_t_sense [0:5] = '{0.16283, 0.161734, 0.160372, 0.158544, 0.155644, 0.155594};
 
   initial begin
     parameter_default("t_clock_wordline_ns", t_clock_wordline_ns, 1.22406);
     parameter_default("t_wordline_rise_ns",  t_wordline_rise_ns,  0.367486);
     parameter_default("c_bitline_ff",        c_bitline_ff,        24.3438);
-    parameter_default("c_replica_ff",        c_replica_ff,        32.8671);
+    parameter_default("c_replica_ff",        c_replica_ff,        32.7522);
     parameter_default("v_trip_v",            v_trip_v,            0.362616);
     parameter_default("t_detector_ns",       t_detector_ns,       0.07803);
     parameter_default("t_replica_edge_ns",   t_replica_edge_ns,   0.0271048);
@@ -145,18 +147,20 @@ module sram16x16 (
       parameter_default($sformatf("i_cell%0d_ua", k), i_cell_ua[k], default_i_cell[k]);
     end
     for (int k = 0; k < 6; k++) begin
-      parameter_default($sformatf("sense_split%0d_mv", k), sense_split_mv[k], 25.0 * (2 ** k));
+      parameter_default($sformatf("sense_split%0d_mv", k), sense_split_mv[k], default_split[k]);
       parameter_default($sformatf("t_sense%0d_ns", k), t_sense_ns[k], default_t_sense[k]);
     end
-    parameter_default("v_offset_mv",         v_offset_mv,         24.975);
-    parameter_default("t_output_rise_ns",    t_output_rise_ns,    0.358559);
-    parameter_default("t_output_fall_ns",    t_output_fall_ns,    0.442358);
+    parameter_default("v_offset_mv",         v_offset_mv,         7.92507);
+    parameter_default("t_output_rise_ns",    t_output_rise_ns,    0.365334);
+    parameter_default("t_output_fall_ns",    t_output_fall_ns,    0.44682);
     parameter_default("t_ready_ns",          t_ready_ns,          2.52896);
     parameter_default("t_pd_clock_ns",       t_pd_clock_ns,       10.5);
     parameter_default("v_retention_v",       v_retention_v,       0.7);
-    parameter_default("i_leakage_ua",        i_leakage_ua,        0.560);
-    parameter_default("q_access_pc",         q_access_pc,         2.514);
-    parameter_default("i_idle_ua",           i_idle_ua,           0.0);
+    parameter_default("i_leakage_ua",        i_leakage_ua,        0.0104017);
+    parameter_default("i_idle_ua",           i_idle_ua,           0.151763);
+    parameter_default("q_read_pc",           q_read_pc,           3.1045);
+    parameter_default("q_write_pc",          q_write_pc,          1.93427);
+    parameter_default("q_clock_pc",          q_clock_pc,          0.548075);
     #0 access_time();
   end
 
@@ -277,30 +281,36 @@ module sram16x16 (
   // The output latches come up in any state after a wake
   always @(posedge PD) dout_valid = 1'b0;
 
-  // Supply currents
-  //   I_VDD = I_idle + Q_access / t_cycle in an access cycle, I_leak in power-down
-  real     i_vdd_ua, i_vdda_ua;
-  realtime last_edge;
+  // Supply charge, VDD and VDDA together
+  //   Q(t) = integral of I_leakage in power-down and I_idle when powered
+  //        + Q_read, Q_write or Q_clock at every CLK edge once ready
+  // The base current is integrated up to each change of power and each edge,
+  // and to any time a testbench calls settle_charge.
+  real     charge_pc;
+  real     base_ua;
+  realtime charge_time;
 
   initial begin
-    i_vdd_ua  = 0.0;
-    i_vdda_ua = 0.0;
-    last_edge = 0.0;
+    charge_pc   = 0.0;
+    base_ua     = 0.0;
+    charge_time = 0.0;
   end
 
-  always @(posedge CLK or powered) begin
-    if (!powered) begin
-      i_vdd_ua  = 0.5 * i_leakage_ua;
-      i_vdda_ua = 0.5 * i_leakage_ua;
-    end else if (CLK === 1'b1 && ready && en_core === 1'b1 && $realtime > last_edge) begin
-      i_vdd_ua  = i_idle_ua + 1000.0 * q_access_pc / ($realtime - last_edge);
-      i_vdda_ua = 0.0;
-    end else begin
-      i_vdd_ua  = i_idle_ua;
-      i_vdda_ua = 0.0;
+  task automatic settle_charge;
+    charge_pc   = charge_pc + 1e-3 * base_ua * ($realtime - charge_time);
+    charge_time = $realtime;
+    base_ua     = powered ? i_idle_ua : i_leakage_ua;
+  endtask
+
+  always @(powered) settle_charge();
+
+  always @(posedge CLK)
+    if (powered && ready) begin
+      settle_charge();
+      if (en_core !== 1'b1) charge_pc = charge_pc + q_clock_pc;
+      else if (we_core === 1'b1) charge_pc = charge_pc + q_write_pc;
+      else charge_pc = charge_pc + q_read_pc;
     end
-    if (CLK === 1'b1) last_edge = $realtime;
-  end
 
   // The clock gate is transparent only while CLK is low, so ready must come
   // before the edge. An edge with EN high before t_PDCLK breaks the port rule.
