@@ -63,6 +63,7 @@ class Bench:
     release: float = None                # ns, PD falling before the timed read
     retained: bool = False               # the operating point holds the array at {vret}
     probe_cells: bool = False            # every storage node is checked at the end
+    params: dict = field(default_factory=dict)    # deck parameters, which signoff sim --at overrides
 
     def edge(self, index):
         return self.first_edge + index * self.period
@@ -85,6 +86,13 @@ def voltage(level):
     return "{vdd}" if level == 1 else "0" if level == 0 else level
 
 
+def instant(time, shift=0.0):
+    """A PWL time from ns, or from an expression of deck parameters in ns."""
+    if isinstance(time, str):
+        return f"{{({time}{shift:+g})*1e-9}}" if shift else f"{{({time})*1e-9}}"
+    return f"{time + shift:.3f}n"
+
+
 def pwl(points, edge=EDGE):
     """A PWL source text from (ns, level) steps with the given edge; level is 0/1 or an expression."""
     words, last = [], None
@@ -93,7 +101,7 @@ def pwl(points, edge=EDGE):
         if last is None:
             words.append(f"0 {value}")
         elif value != last:
-            words.append(f"{time:.3f}n {last} {time + edge:.3f}n {value}")
+            words.append(f"{instant(time)} {last} {instant(time, edge)} {value}")
         last = value
     return "pwl(" + " ".join(words) + ")"
 
@@ -134,6 +142,7 @@ def supplies(bench):
 
 def pins(bench):
     lines = ["* pin drivers"]
+    lines += [f".param {name}={value:g}" for name, value in bench.params.items()]
     half = bench.period / 2
     start = bench.first_edge % bench.period or bench.period          # no edge at the operating point
     lines.append(f"vclk clk_s 0 pulse(0 {{vdd}} {start:.3f}n {EDGE}n {EDGE}n {half - EDGE:.3f}n {bench.period:.3f}n)")
@@ -268,7 +277,7 @@ def saves(lines):
     """Only the nodes and currents that the measures read are kept."""
     found = []
     for line in lines:
-        if line.startswith(("meas", ".meas")):
+        if line.lstrip().startswith(("meas", ".meas")):
             for kind, node in re.findall(r"\b([vi])\(([^)]+)\)", line):
                 found.append(f"{kind}({node})")
     return ".save " + " ".join(dict.fromkeys(["v(vdd)", *found]))
@@ -574,10 +583,106 @@ def wake_phase_bench(enable_ns=1.894):
     return bench
 
 
+PD_WORD = 5              # written as PD rises
+PD_OLD = 0x5A3C          # its data before the write, which stores the complement
+# With PD rising one cycle after the write, 9.5 ns of power-down leave VDDP at 16 mV at ss_cold
+# and -40 C (vddp_release_v in doc/crossings.md), so the wake starts from a discharged periphery.
+PD_HOLD = 9.5            # ns, PD high after the latest rise the deck serves
+
+
+def split_counts(bench, word):
+    """Strobes of every read, and control lines that count the wrong bits of one word apart from all others."""
+    found, checks = strobes(bench)
+    addresses = [address for _, address, _ in reads(bench)]
+    if addresses.count(word) != 1:
+        raise ValueError(f"{bench.name}: word {word} must be read exactly once")
+    lines = ["let written_right = 0", "let other_right = 0", "let written_new_mask = 0"]
+    for name, high in checks:
+        number, bit = (int(part) for part in name[1:].split("_"))
+        counter = "written_right" if addresses[number] == word else "other_right"
+        lines += [f"if {name} {'gt' if high else 'lt'} threshold", f"  let {counter} = {counter} + 1"]
+        if addresses[number] == word:
+            lines.append(f"  let written_new_mask = written_new_mask + {1 << bit}")
+        lines.append("end")
+    others = len(checks) - BITS
+    lines += [f"let written_errors = {BITS} - written_right", f"let other_errors = {others} - other_right",
+              f'echo "reads_checked = {len(addresses)}"', 'echo "written_errors = $&written_errors"',
+              'echo "other_errors = $&other_errors"', 'echo "written_new_mask = $&written_new_mask"']
+    return found, lines
+
+
+def access_spans(bench, write_index, read_index):
+    """CLK to the end of each phase of the write and of one read, as measures and guarded prints."""
+    write_edge, read_edge = bench.edge(write_index), bench.edge(read_index)
+    write_word, read_word = bench.accesses[write_index].address, bench.accesses[read_index].address
+    measures = [f"meas tran t_write_edge when v(clk)=$&threshold td={write_edge - 1.0:.3f}n rise=1",
+                "meas tran t_pd_rise when v(pd)=$&threshold td=2n rise=1",
+                f"meas tran wwl_peak max v(xdut.wwl{write_word}) from={write_edge:.3f}n to={read_edge - 1.0:.3f}n",
+                f"meas tran t_write_pch when v(xdut.pchb)=$&threshold td={write_edge:.3f}n fall=1",
+                f"meas tran t_read_edge when v(clk)=$&threshold td={read_edge - 1.0:.3f}n rise=1",
+                f"meas tran t_read_rwl when v(xdut.rwl{read_word})=$&threshold td={read_edge:.3f}n fall=1",
+                f"meas tran t_read_pch when v(xdut.pchb)=$&threshold td={read_edge:.3f}n fall=1",
+                "let t_clkpd_ns = 1e9*(t_pd_rise - t_write_edge)",
+                "let t_read_rwl_ns = 1e9*(t_read_rwl - t_read_edge)",
+                "let t_read_pch_ns = 1e9*(t_read_pch - t_read_edge)"]
+    # PD holds the precharge off, so a write that PD cut short turns it back on only at the wake.
+    # Its spans are printed only when the precharge came back before PD rose.
+    prints = ['echo "t_clkpd_ns = $&t_clkpd_ns"',
+              "if wwl_peak gt threshold",
+              f"  meas tran t_write_wwl_on when v(xdut.wwl{write_word})=$&threshold td={write_edge:.3f}n rise=1",
+              "  let t_write_wwl_on_ns = 1e9*(t_write_wwl_on - t_write_edge)",
+              '  echo "t_write_wwl_on_ns = $&t_write_wwl_on_ns"',
+              "end",
+              "if t_write_pch lt t_pd_rise",
+              f"  meas tran t_write_wwl when v(xdut.wwl{write_word})=$&threshold td={write_edge:.3f}n fall=1",
+              "  let t_write_wwl_ns = 1e9*(t_write_wwl - t_write_edge)",
+              "  let t_write_pch_ns = 1e9*(t_write_pch - t_write_edge)",
+              '  echo "t_write_wwl_ns = $&t_write_wwl_ns"',
+              '  echo "t_write_pch_ns = $&t_write_pch_ns"',
+              "end",
+              'echo "t_read_rwl_ns = $&t_read_rwl_ns"',
+              'echo "t_read_pch_ns = $&t_read_pch_ns"']
+    # The read's DOUT time is printed only when every other word read right, and only if the word
+    # became right after the edge: where the cut write left word 5 at its old data, word 6 is
+    # already on DOUT before its own read.
+    right = word_right_time(bench, read_index, stored(bench)[read_word])
+    prints += ["if other_errors = 0", *("  " + line for line in right),
+               "  if t_right gt t_read_edge",
+               "    let t_read_dout_ns = 1e9*(t_right - t_read_edge)",
+               '    echo "t_read_dout_ns = $&t_read_dout_ns"',
+               "  end",
+               "end"]
+    return measures, prints
+
+
+def pd_write_bench():
+    """PD rises pd_delay after the CLK edge of a write to word 5; after the wake every word is read back."""
+    bench = Bench("pd_write", "power-down raised inside a write, all words read back")
+    new = PD_OLD ^ 0xFFFF
+    # The word read after the written one holds the complement of the new data, so that read
+    # switches every DOUT bit when the write is complete, and its own phases are timed.
+    bench.preset = {PD_WORD: PD_OLD, PD_WORD + 1: PD_OLD}
+    bench.params = {"pd_delay": 10.0}             # ns, CLK edge to PD rising, t_CLKPD by default
+    write = bench.edge(0)
+    release = write + bench.period + PD_HOLD
+    bench.pd = [(0.0, 1), (1.0, 0), (f"{write:g}+pd_delay", 1), (release, 0)]
+    idle = 1
+    while bench.edge(idle) < release + T_PDCLK:
+        idle += 1
+    bench.accesses = [Access(True, True, PD_WORD, new)] + [Access() for _ in range(idle - 1)]
+    bench.accesses += [Access(True, False, word) for word in range(WORDS)]
+    bench.strobe = False
+    found, counts = split_counts(bench, PD_WORD)
+    measures, prints = access_spans(bench, 0, idle + PD_WORD + 1)
+    bench.measures = found + measures + [f"meas tran vddp_release find v(xdut.vddp) at={release:.3f}n"]
+    bench.control = counts + prints + ['echo "vddp_release_v = $&vddp_release"']
+    return bench
+
+
 def main():
     here = Path(__file__).resolve().parent
     benches = [read_bench(), pattern_bench(), wakeup_bench(), current_bench(), march_bench(), leakage_bench(),
-               retention_bench(), leakage_long_bench(), wake_phase_bench(),
+               retention_bench(), leakage_long_bench(), wake_phase_bench(), pd_write_bench(),
                *(leakage_record(pattern) for pattern in ("zeros", "ones", "quarter"))]
     stale = []
     for bench in benches:

@@ -7,7 +7,9 @@
 Usage: python3 scripts/budget.py build/signoff/sram16x16 [build/signoff/sram_array ...]
 
 A run folder is spec/BENCH/POINT/ with run.sp and run.log, or, for a command
-bench, command.log.cmd and command.log. A run's time is from the writing of
+bench, command.log.cmd and command.log. A planted fault's runs are those of
+faults/NAME/run/spec/, in a row of their own; a fault judged by a check that
+simulates nothing is timed from its patch log to its run log. A run's time is from the writing of
 its deck (or command line) to the last write of its log; every ngspice run is
 single-threaded, and a command runs one tool at a time, so that time is its
 CPU time on a machine with a core for each run. Iterations are ngspice's
@@ -65,13 +67,32 @@ def benches(output):
     return table
 
 
+def fault_runs(output):
+    """{fault NAME: [(seconds, iterations), ...]} of the planted faults of one output folder."""
+    table = {}
+    faults = Path(output) / "faults"
+    for fault in sorted(path for path in faults.glob("*") if path.is_dir() and not path.name.startswith("clean-")):
+        spec = fault / "run" / "spec"
+        if spec.is_dir():
+            runs = [run_figures(point) for bench in sorted(spec.iterdir()) if bench.is_dir()
+                    for point in sorted(path for path in bench.iterdir() if path.is_dir())]
+        else:
+            start, end = fault / "patch.log", fault / "run.log"
+            if not start.exists() or not end.exists():
+                raise Unreadable(f"{fault}: no patch.log and run.log")
+            runs = [(end.stat().st_mtime - start.stat().st_mtime, None)]
+        if runs:
+            table[f"fault {fault.name}"] = runs
+    return table
+
+
 def rows(outputs):
     lines = ["| Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |",
              "|---|---|---|---|---|---|"]
     total_runs, total_minutes = 0, 0.0
     for output in outputs:
         name = Path(output).name
-        for bench, runs in benches(output).items():
+        for bench, runs in {**benches(output), **fault_runs(output)}.items():
             minutes = sum(seconds for seconds, _ in runs) / 60
             counted = [iterations for _, iterations in runs if iterations is not None]
             iterations = f"{sum(counted):,}" if len(counted) == len(runs) else "not printed"

@@ -29,7 +29,10 @@ MACRO = "crossings/sram16x16.toml"
 LEAKAGE = ["i_pd_ua", "i_vdd_na", "i_vdda_na"]
 RECORDS = {"leakage_long": ["i_pd_short_ua", "i_pd_long_ua", "change_pct"],
            "wake_phase": ["enable_before_fall_ps", "wake_errors", "cells_checked", "t_wake_ns"],
-           "leakage_zeros": LEAKAGE, "leakage_ones": LEAKAGE, "leakage_quarter": LEAKAGE}        # benches with no row, whose printed figures are kept
+           "leakage_zeros": LEAKAGE, "leakage_ones": LEAKAGE, "leakage_quarter": LEAKAGE,
+           "pd_write": ["t_clkpd_ns", "written_errors", "other_errors", "written_new_mask", "reads_checked",
+                        "t_write_wwl_on_ns", "t_write_wwl_ns", "t_write_pch_ns", "t_read_rwl_ns", "t_read_pch_ns",
+                        "t_read_dout_ns", "vddp_release_v"]}
 
 def temperatures():
     """{corner: temperature} of the crossing corners and the locked ones that they include."""
@@ -39,7 +42,7 @@ def temperatures():
             found[corner["name"]] = corner["temp"]
     return found
 
-# (bench, corner, samples, why)
+# (bench, corner, samples, why), and deck parameters where the bench takes any
 CASES = [
     # the longest runs first, so that they start at once
     ("march",         "ff_cold",     None, "fast, high supply and cold"),
@@ -93,18 +96,38 @@ CASES = [
     ("leakage_zeros",   "ff_hot",    None, "uniform columns of zeros against the mixed columns of CI"),
     ("leakage_ones",    "ff_hot",    None, "uniform columns of ones against the mixed columns of CI"),
     ("leakage_quarter", "ff_hot",    None, "four ones in every column against the eight of CI"),
+
+    # PD raised after the CLK edge of a write, every word read back after the wake
+    ("pd_write",      "ss_cold",     None, "PD 1 ns after the write's edge", {"pd_delay": 1}),
+    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 1.5}),
+    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 2}),
+    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 2.2}),
+    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 2.35}),
+    ("pd_write",      "ss_cold",     None, "PD as the write wordline rises", {"pd_delay": 2.5}),
+    ("pd_write",      "ss_cold",     None, "PD while the write wordline is high", {"pd_delay": 2.8}),
+    ("pd_write",      "ss_cold",     None, "PD at t_CLKPD after the write's edge", {"pd_delay": 10}),
+    ("pd_write",      "tt",          None, "PD 1 ns after the write's edge", {"pd_delay": 1}),
+    ("pd_write",      "ff_hot",      None, "PD 1 ns after the write's edge", {"pd_delay": 1}),
 ]
 
 
-def folder(bench, corner):
-    return OUT / f"{bench}-{corner}"
+def settings(case):
+    """The deck parameters of a case, none for most."""
+    return case[4] if len(case) > 4 else {}
+
+
+def folder(case):
+    bench, corner = case[:2]
+    return OUT / "-".join([bench, corner, *(f"{name}_{value:g}" for name, value in settings(case).items())])
 
 
 def run(case, revision):
-    bench, corner, samples, _ = case
-    out = folder(bench, corner)
+    bench, corner, samples = case[:3]
+    out = folder(case)
     command = ["signoff", "sim", MACRO, bench, "--corner", corner, "--at", f"temp={temperatures()[corner]}",
                "-j", "1", "--out", str(out.relative_to(ROOT))]
+    for name, value in settings(case).items():
+        command += ["--at", f"{name}={value:g}"]
     if samples is not None:
         command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -117,14 +140,13 @@ def run(case, revision):
 
 def recorded(case):
     """The exit code that an earlier run of this case left, or None where it never ran."""
-    path = folder(case[0], case[1]) / "exit_code"
+    path = folder(case) / "exit_code"
     return int(path.read_text()) if path.exists() else None
 
 
 def outcome(case, code):
     """The rows of signoff's own table for this case, or the reason that there are none."""
-    bench, corner, _, _ = case
-    out = folder(bench, corner)
+    out = folder(case)
     table = out / "spec" / "table.md"
     rows = []
     if table.exists():
@@ -148,10 +170,11 @@ def printed(out, names):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
                            capture_output=True, text=True)
     name = head.stdout.strip() or "unknown"
-    return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    changed = [line[3:] for line in dirty.stdout.splitlines() if line.strip()]
+    return name + (" with uncommitted changes to " + ", ".join(changed) if changed else "")
 
 
 def earlier_sections():
@@ -173,14 +196,16 @@ def write_record():
              "Generated by scripts/crossings.py (`make crossings`); edit the script, not this file.", "",
              "Each case below ran once with `signoff sim`, at the corner's own temperature,",
              "with the corners of crossings/sram16x16.toml, on the commit named under its",
-             "heading. The rows are the table that signoff left in the run folder",
-             "(build/crossings/), and a bench with no row shows the figures it printed. A",
-             "case that did not run is recorded with the end of its log. A case whose run",
-             "folder is not on this machine keeps its section from the record as it stood.", ""]
+             "heading. A case that sets deck parameters (`--at`) gives them in its heading.",
+             "The rows are the table that signoff left in the run folder (build/crossings/),",
+             "and a bench with no row shows the figures it printed. A case that did not run",
+             "is recorded with the end of its log. A case whose run folder is not on this",
+             "machine keeps its section from the record as it stood.", ""]
     for case in CASES:
-        bench, corner, samples, why = case
+        bench, corner, samples, why = case[:4]
         sampled = f", {samples} samples" if samples else ""
-        heading = f"## {bench} at {corner} ({why}{sampled})"
+        given = "".join(f", {name} = {value:g}" for name, value in settings(case).items())
+        heading = f"## {bench} at {corner}{given} ({why}{sampled})"
         code = recorded(case)
         if code is None and heading in earlier:
             lines += [heading, *earlier[heading]]
@@ -189,7 +214,7 @@ def write_record():
             rows, problem = [], "not run"
         else:
             rows, problem = outcome(case, code)
-        stamp = folder(bench, corner) / "revision"
+        stamp = folder(case) / "revision"
         revision = stamp.read_text().strip() if stamp.exists() else "no commit"
         lines += [heading, "", f"Commit {revision}.", ""]
         if rows:
@@ -197,7 +222,7 @@ def write_record():
             lines += rows
             lines.append("")
         if bench in RECORDS and code is not None:
-            found = printed(folder(bench, corner), RECORDS[bench])
+            found = printed(folder(case), RECORDS[bench])
             lines += ["| Figure | Value |", "|---|---|", *(f"| {name} | {found.get(name, 'not printed')} |" for name in RECORDS[bench]), ""]
         if problem:
             lines += [f"Not complete ({problem}).", ""]
@@ -214,7 +239,7 @@ def main():
     cases = [case for case in CASES if not args.only or case[0] in args.only.split(",")]
     if args.list:
         for case in cases:
-            print(*case[:2])
+            print(*case[:2], *(f"{name}={value:g}" for name, value in settings(case).items()))
         return 0
     if args.record_only:
         write_record()
@@ -225,7 +250,7 @@ def main():
     write_record()
     failed = [case for case, code in results if code != 0]
     for case in failed:
-        print(f"crossing did not pass: {case[0]} at {case[1]}", file=sys.stderr)
+        print(f"crossing did not pass: {folder(case).name}", file=sys.stderr)
     return 1 if failed else 0
 
 

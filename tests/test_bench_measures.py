@@ -240,3 +240,69 @@ def test_cells_not_sampled_are_errors(tmp_path):
     lines = [line.replace("tran 0.1n 12n", "tran 0.1n 6n") for line in lines]
     text = run_ngspice(tmp_path, cell_sources(bench) + lines)
     assert value(text, "errors") == 256
+
+
+# ------------------------------------------------------------------------------
+# Power-down inside a write
+# ------------------------------------------------------------------------------
+
+def cut_write_bench():
+    bench = generate.Bench("cut", "cut", period=10.0, first_edge=0.0)
+    bench.preset = {5: 0x5A3C, 6: 0x5A3C}
+    bench.accesses = [generate.Access(True, True, 5, 0xA5C3)]
+    bench.accesses += [generate.Access(True, False, word) for word in (4, 5, 6)]
+    return bench
+
+
+def readback_sources(bench, values):
+    """DOUT takes each read's value 1 ns after its edge."""
+    lines = ["vvdd vdd 0 1.2"]
+    found = generate.reads(bench)
+    for bit in range(generate.BITS):
+        points, last = ["0 0"], 0.0
+        for (index, _, _), value in zip(found, values):
+            time = bench.edge(index) + 1.0
+            level = 1.2 if (value >> bit) & 1 else 0.0
+            points.append(f"{time}n {last} {time + 0.1}n {level}")
+            last = level
+        lines += [f"vd{bit} dout{bit} 0 pwl({' '.join(points)})", f"r{bit} dout{bit} 0 1k"]
+    return lines
+
+
+def split_run(tmp_path, values):
+    bench = cut_write_bench()
+    found, counts = generate.split_counts(bench, 5)
+    control = [".control", f"tran 0.05n {bench.end()}n", "meas tran vsupply find v(vdd) at=1n", "let threshold = vsupply/2",
+               *found, *counts, ".endc"]
+    return run_ngspice(tmp_path, readback_sources(bench, values) + control)
+
+
+@pytest.mark.parametrize("written, flipped, errors, new_mask", [(0xA5C3, 0, 0, 0xFFFF), (0x5A3C, 0, 16, 0x0000),
+                                                                 (0xA53C, 1, 8, 0xFF00), (0x5AC3, 3, 8, 0x00FF)])
+def test_written_and_other_words_are_counted_apart(tmp_path, written, flipped, errors, new_mask):
+    other = generate.stored(cut_write_bench())[4] ^ ((1 << flipped) - 1)
+    text = split_run(tmp_path, [other, written, 0x5A3C])
+    assert value(text, "written_errors") == errors
+    assert value(text, "other_errors") == bin((1 << flipped) - 1).count("1")
+    assert value(text, "written_new_mask") == new_mask
+
+
+def test_word_read_twice_is_refused():
+    bench = cut_write_bench()
+    bench.accesses.append(generate.Access(True, False, 5))
+    with pytest.raises(ValueError):
+        generate.split_counts(bench, 5)
+
+
+def test_power_down_write_deck_reads_every_word_after_a_clean_wake():
+    bench = generate.pd_write_bench()
+    release = bench.pd[-1][0]
+    write = bench.accesses[0]
+    assert write.write and write.data ^ generate.stored(bench)[write.address] == 0xFFFF
+    # EN low from the write to t_PDCLK after PD falls, for any rise up to a cycle after the write
+    for index, access in enumerate(bench.accesses[1:], start=1):
+        if bench.edge(index) < release + generate.T_PDCLK:
+            assert not access.enable
+    assert release - (bench.edge(0) + bench.period) >= generate.PD_HOLD
+    assert sorted(address for _, address, _ in generate.reads(bench)) == list(range(generate.WORDS))
+    assert generate.instant("12+pd_delay", 0.1) == "{(12+pd_delay+0.1)*1e-9}"

@@ -105,3 +105,35 @@ def test_folder_with_neither_pair_fails(tmp_path):
     (out / "spec" / "model" / "tt").mkdir(parents=True)
     (out / "spec" / "model" / "tt" / "command.log").write_text("")
     assert budget(out).returncode == 2
+
+
+def test_faults_get_rows_of_their_own(tmp_path):
+    out = tmp_path / "macro"
+    make_run(out / "spec" / "power" / "tt", 60)
+    make_run(out / "faults" / "header_narrow" / "run" / "spec" / "power" / "tt", 30, "Transient iterations = 7\n")
+    make_run(out / "faults" / "header_narrow" / "run" / "spec" / "power" / "ss_cold", 90, "Transient iterations = 8\n")
+    done = budget(out)
+    assert done.returncode == 0, done.stderr
+    cells = [cell.strip() for cell in row(done.stdout, "fault header_narrow")]
+    assert cells[2:] == ["2", "15", "2.0", "1.5"]
+    total = [cell.strip() for cell in row(done.stdout, "all")]
+    assert total[2] == "3" and total[4] == "3.0"
+
+
+def test_a_fault_without_simulations_is_timed_from_its_patch(tmp_path):
+    out = tmp_path / "array"
+    make_run(out / "spec" / "array_split" / "tt", 60)
+    fault = out / "faults" / "array_strap_spacing"
+    fault.mkdir(parents=True)
+    for name, when in (("patch.log", 1000.0), ("run.log", 1300.0)):
+        (fault / name).write_text("")
+        os.utime(fault / name, (when, when))
+    cells = [cell.strip() for cell in row(budget(out).stdout, "fault array_strap_spacing")]
+    assert cells[2:] == ["1", "not printed", "5.0", "5.0"]
+
+
+def test_a_fault_without_logs_fails(tmp_path):
+    out = tmp_path / "array"
+    make_run(out / "spec" / "array_split" / "tt", 60)
+    (out / "faults" / "array_strap_spacing").mkdir(parents=True)
+    assert budget(out).returncode == 2
