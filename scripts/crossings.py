@@ -97,13 +97,15 @@ CASES = [
     ("leakage_ones",    "ff_hot",    None, "uniform columns of ones against the mixed columns of CI"),
     ("leakage_quarter", "ff_hot",    None, "four ones in every column against the eight of CI"),
 
-    # PD raised after the CLK edge of a write, every word read back after the wake
+    # PD raised after the CLK edge of a write that changes every bit, all words read back after the wake
     ("pd_write",      "ss_cold",     None, "PD 1 ns after the write's edge", {"pd_delay": 1}),
-    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 1.5}),
-    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 2}),
-    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 2.2}),
-    ("pd_write",      "ss_cold",     None, "PD between the two above", {"pd_delay": 2.35}),
-    ("pd_write",      "ss_cold",     None, "PD as the write wordline rises", {"pd_delay": 2.5}),
+    ("pd_write",      "ss_cold",     None, "PD inside the write, between 1 and 2.5 ns", {"pd_delay": 1.5}),
+    ("pd_write",      "ss_cold",     None, "PD inside the write, between 1 and 2.5 ns", {"pd_delay": 2}),
+    ("pd_write",      "ss_cold",     None, "PD inside the write, between 1 and 2.5 ns", {"pd_delay": 2.2}),
+    ("pd_write",      "ss_cold",     None, "PD inside the write, between 1 and 2.5 ns", {"pd_delay": 2.35}),
+    ("pd_write",      "ss_cold",     None, "PD inside the write, between 1 and 2.5 ns", {"pd_delay": 2.4}),
+    ("pd_write",      "ss_cold",     None, "PD inside the write, between 1 and 2.5 ns", {"pd_delay": 2.45}),
+    ("pd_write",      "ss_cold",     None, "PD 2.5 ns after the write's edge", {"pd_delay": 2.5}),
     ("pd_write",      "ss_cold",     None, "PD while the write wordline is high", {"pd_delay": 2.8}),
     ("pd_write",      "ss_cold",     None, "PD at t_CLKPD after the write's edge", {"pd_delay": 10}),
     ("pd_write",      "tt",          None, "PD 1 ns after the write's edge", {"pd_delay": 1}),
