@@ -372,8 +372,9 @@ def sense_deck(env, timing):
 # ------------------------------------------------------------------------------
 # The replica, with 16 sense amplifiers on SAE, is timed from the same pin
 # edges as in the sense deck to SAE at 10% of VDD, together with a column
-# wordline's buffer into one read gate. The precharge then restores the replica bitline, and a fixed
-# current drawn from it with the precharge off and RWLR low gives its load.
+# wordline's buffer into one read gate. The precharge then restores the
+# replica bitline, and a fixed current drawn from it with the precharge off and
+# RWLR low gives its load.
 
 def replica_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
@@ -415,10 +416,9 @@ def replica_deck(env):
 # bench's data, so the power-down state is settled at once. PD falls at 11 ns,
 # and the clock stays low until t_PDCLK later. Word 0 is written with its
 # complement at 22 ns, the edge at 32 ns carries EN low, and the clock then
-# stops. Each charge is taken
-# over the cycle from 1 ns before its edge, less the idle current over the same
-# time. The idle current is averaged twice, so that the log shows how far it
-# has settled.
+# stops. Each charge is taken over the cycle from 1 ns before its edge, less
+# the idle current over the same time. The idle current is averaged twice, so
+# that the log shows how far it has settled.
 
 SUPPLY_RELEASE = 11.0        # ns
 SUPPLY_WINDOWS = {"leak": (1.0, 10.5), "write": (21.0, 31.0), "clock": (31.0, 41.0),
