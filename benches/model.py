@@ -413,16 +413,18 @@ def replica_deck(env):
 # Supply deck: power-down leakage, idle current and charge per access
 # ------------------------------------------------------------------------------
 # The whole macro from an operating point in power-down with the leakage
-# bench's data, so the power-down state is settled at once. PD falls at 11 ns,
+# bench's data, so the power-down state is settled at once. PD falls at 6 ns,
 # and the clock stays low until t_PDCLK later. Word 0 is written with its
-# complement at 22 ns, the edge at 32 ns carries EN low, and the clock then
+# complement at 17 ns, the edge at 27 ns carries EN low, and the clock then
 # stops. Each charge is taken over the cycle from 1 ns before its edge, less
 # the idle current over the same time. The idle current is averaged twice, so
-# that the log shows how far it has settled.
+# that the log shows how far it has settled. Steps of up to 0.2 ns carry the
+# quiet stretches, as in the march.
 
-SUPPLY_RELEASE = 11.0        # ns
-SUPPLY_WINDOWS = {"leak": (1.0, 10.5), "write": (21.0, 31.0), "clock": (31.0, 41.0),
-                  "settle": (40.0, 43.0), "idle": (43.0, 46.0)}
+SUPPLY_RELEASE = 6.0         # ns
+SUPPLY_EDGE = 17.0           # ns, the write's CLK edge, t_PDCLK after the release
+SUPPLY_WINDOWS = {"leak": (1.0, 5.5), "write": (16.0, 26.0), "clock": (26.0, 36.0),
+                  "settle": (35.0, 38.0), "idle": (38.0, 41.0)}
 
 
 def supply_bench():
@@ -432,9 +434,13 @@ def supply_bench():
     bench.strobe = False
     bench.release = SUPPLY_RELEASE
     bench.pd = [(0.0, 1), (SUPPLY_RELEASE, 0)]
-    bench.first_edge = 22.0
+    bench.first_edge = SUPPLY_EDGE
     bench.accesses = [generate.Access(True, True, 0, bench.preset[0] ^ 0xFFFF), generate.Access()]
-    bench.stop = 46.5
+    bench.stop = SUPPLY_WINDOWS["idle"][1] + 0.5
+    bench.tmax = "0.2n"
+    # The operating point goes straight to gmin stepping: the first Newton attempt fails at the
+    # floating read-stack nodes and cost about a quarter of the operating point at ss_cold.
+    bench.options += " noopiter"
     for name, (start, stop) in SUPPLY_WINDOWS.items():
         kind = "avg" if name in ("leak", "settle", "idle") else "integ"
         bench.extra += [f"meas tran {name}_vdd {kind} i(vvdd) from={start}n to={stop}n",
@@ -461,7 +467,7 @@ def stopped_clock(lines, first, stop):
 
 def supply_deck(env):
     bench = supply_bench()
-    lines = stopped_clock(generate.deck(bench), SUPPLY_RELEASE + generate.T_PDCLK, 37.5)
+    lines = stopped_clock(generate.deck(bench), SUPPLY_RELEASE + generate.T_PDCLK, SUPPLY_EDGE + 15.5)
     return macro_deck(env, lines)
 
 

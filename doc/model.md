@@ -1,0 +1,130 @@
+# sram16x16 real-number model
+
+## 1 Design
+
+model/sram16x16.sv is a real-number SystemVerilog model of the macro with the
+macro's ports, the supplies VDD, VDDA and VSS as `real` inputs. It holds the
+16 words, instantiates the self-test logic, and models power-down, the
+periphery's ready, t_PDCLK, retention and the supply currents. DOUT goes to X
+when a port rule is broken (an access before t_PDCLK, or an unknown EN, WE or
+ADDR at an edge) and after a wake until the first read, since the output
+latches come up in any state.
+
+The read access is the sum of four delays:
+
+```
+t_access  = t_clock_wordline + t_bitline + t_sense(split) + t_output
+t_bitline = t_replica_edge + t_wordline_rise / 2
+          + integral from v_trip to VDDA of c_replica dV / (2 i_cell(V))
+          + t_detector
+split     = integral over t_bitline of i_cell(v_bl) / c_bitline dt
+```
+
+The replica's two read stacks discharge its bitline at twice a cell's rate
+until the detector trips, and the bitline voltages are integrated as `real`
+quantities in 1 ps steps. t_sense is interpolated in the logarithm of the
+split, and the rising and falling DOUT bits take their own output delays. A
+split below the smallest one that the sense deck resolved in both
+polarities gives X. That threshold is not yet the sense amplifier's 3-sigma
+offset at the corner, and signoff/pending lists it (model_offset_threshold).
+
+The supply charge of VDD and VDDA together is integrated as below, and a
+testbench reads it as a `real` (charge_pc) after calling settle_charge.
+
+```
+Q(t) = integral of I_leakage in power-down and of I_idle while powered
+     + Q_read, Q_write or Q_clock at every CLK edge once ready
+```
+
+Q_clock is the charge of an edge with EN low, and every charge is taken
+above the idle current over its cycle.
+
+## 2 Model bench
+
+The model bench (benches/model.py, command bench `model`) takes every timing
+parameter from block simulations of the same corner, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, which hold the extracted array. Its
+decks are listed below.
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| model_row | sram_power, sram_control, sram_decoder, sram_wl_clamp, the extracted array, the replica, one column's precharge, write driver, sense amplifier and output | t_clock_wordline, t_wordline_rise, t_replica_edge, v_trip, t_detector, i_cell(V) at nine bitline voltages (BLB of columns 0 to 8 on sources), c_bitline (10 uA drawn from BLB of column 15 while the precharge is off) |
+| model_replica | sram_power (VDDP through its header), the replica with 16 sense amplifiers on SAE, one column wordline buffer | RWLR pin to SAE and the column wordline's delay, which place the sense deck's wordlines; c_replica (10 uA drawn from its bitline while the precharge is off) |
+| model_sense | sram_power (VDDP through its header), the replica, the extracted array with every wordline low as the bitline load, 16 columns of precharge, write driver, sense amplifier and output latch with their DOUT loads, one read stack sized as a cell's on the low bitline of each column | t_sense at measured splits from about 25 to 800 mV in both polarities (the smaller split and the slower delay taken), t_output rising and falling |
+| power | benches/power.sp | t_ready |
+| model_supply | the whole macro from an operating point in power-down with the leakage bench's data | I_leakage (1 to 5.5 ns of power-down), Q_write (word 0 written with its complement after a wake), Q_clock (an edge with EN low), I_idle (6 to 9 ns after the clock stops, with the 3 ns before printed as i_idle_early_ua) |
+| read | benches/read.sp | the transistor read access at the same corner, and Q_read (the read of word 0 after word 15, every output changing) |
+
+No ideal source sits on a bitline of the sense deck. Each column's low
+bitline is discharged by its read stack, whose wordline rises early enough
+for the column's split and stays high until the latch has resolved, so the
+kickback of the sense amplifier and the bitline's own discharge while SAE
+rises are in t_sense. The wordlines are placed from the SAE time of the
+replica deck and the cell current and bitline load of the row deck, and the
+split of each column is measured as SAE starts to rise (10% of VDD). Its
+first points land a few millivolts from their aim (17.2 and 47.5 mV for 25
+and 50 mV at ss_cold, 13.6 and 38.4 mV at ff_hot, in `signoff sim` runs
+outside CI on commit 6584447), since a wordline placed a few
+picoseconds off moves the split by that much at the cell current of those
+corners, so the table is kept in the measured splits.
+
+The bench runs the model in Icarus (model/model_read.sv, the read deck's
+schedule), and prints the model's read access, the transistor read access
+and read_error_pct. It also runs model/model_supply.sv, the supply current
+testbench's schedule after 40 ns of power-down, and prints the model's
+leakage and its average current with reads and writes alternating at
+50 MHz (i_pd_model_ua and i_avg_model_ua). A second command bench,
+model_read, runs the read path's block decks and the model without the
+supply deck and the transistor read, and its model read access is held to
+the specification's 5 ns at every corner by the project row
+model_read_access. The planted model fault reruns that bench alone. Every
+deck of both benches ends with the corner's vdd and vdda, after its body and
+outside its control block, since the last definition of a parameter wins and
+the read and power decks set their own.
+
+The defaults of the model's read path are the bench's figures at tt and
+25 C on the circuit of commit f41d3ce. The run that gave them is not
+recorded beyond that. The defaults of its supply figures are MODEL_SUPPLY_DEFAULTS_RUN.
+
+## 3 Figures of the CI run of commit cf4e437
+
+The figures of the model bench in the CI run of commit cf4e437 are given
+below, each at the corner's own temperature.
+
+| Corner | Model read access | Transistor read access | Error |
+|---|---|---|---|
+| tt, 25 C | 2.397 ns | 2.496 ns | 3.97% |
+| ss_cold, -40 C | 3.997 ns | 4.258 ns | 6.12% |
+| ff_hot, 85 C | 1.663 ns | 1.674 ns | 0.68% |
+| sf_hot, 85 C | 2.961 ns | 3.123 ns | 5.18% |
+| fs_cold, -40 C | 3.130 ns | 3.329 ns | 5.98% |
+
+The model reads short at every corner. Part of it is the header: the row
+deck carries only the control, decoder and replica on VDDP, and the sense
+deck only the sense amplifiers and outputs, while in the macro all of them
+draw on VDDP together (doc/failures/model_ideal_vddp.md). The bench's own
+transistor read at ss_cold and -40 C gave 4.258 ns, 0.8% above the read
+row's 4.223 ns from the same deck at the same point. The two runs take their
+cell netlists as signoff writes them for a command and for a deck, and the
+difference was not traced further in this run. Finding R20 of the Design
+review of the sram16x16 plan (Review of the landed macro) gives its cause:
+the bench places the read deck's own vdda and the power deck's own vdd, both
+1.2 V, after the corner's header, and the last definition wins, so those
+decks run at 1.2 V at every corner.
+
+## 4 Planted fault
+
+With the planted output pull-up (tests/faults/dout_pullup_narrow.patch), the
+sense deck gave a rising output delay of 0.97 ns (ff_hot) to 1.91 ns
+(ss_cold), and the model read access rose to 2.33 to 5.19 ns, so
+model_read_access failed at ss_cold (faults run of the CI run of commit
+cf4e437). The margin of that catch is 0.19 ns.
+
+Weaker slips were tried on the block decks at ss_cold first, outside CI on a
+commit that is not recorded, and moved the model read access too little to
+fail the row: the sense amplifier's tail drawn at 0.06 um or at ten times its
+length (4.31 to 4.35 ns), the output pull-up alone at 0.15 um (4.35 ns), the
+control's clock tree on a buf_1 (4.40 ns), and the address setup delay on a
+dlygate4sd3 (4.25 ns). A row driver's series pull-up at 0.14 um kept the read
+wordline below half supply within its phase at ss_cold, so the row deck
+measured nothing and the bench stopped, which is no catch.
