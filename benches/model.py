@@ -690,7 +690,7 @@ def main():
 
     # supplies and the transistor read, whole macro
     if whole:
-        supply_log = run_ngspice(folder, "model_supply", supply_deck(env))
+        supply_log = run_ngspice(folder, "supply", supply_deck(env))
         read_log = run_ngspice(folder, "read", bench_deck(env, "read", read_charge_measures()))
         supply, early = supply_parameters(supply_log, read_log)
         parameters.update(supply)
