@@ -400,9 +400,12 @@ def replica_deck(env):
     lines.append(".save v(xreplica.rbl) v(rwl_s) v(sae) v(cw_s) v(cw)")
     lines.append(".options method=gear reltol=1e-3 klu")
     lines += [".control", "tran 0.05n 8.6n uic", "rusage traniter", f"let half = {vdd / 2}"]
-    lines.append(f"meas tran rwlr_sae trig v(rwl_s) val=$&half rise=1 targ v(sae) val={0.1 * vdd} rise=1")
+    # The buffers' outputs start from zero with their inputs low, so they can cross half supply
+    # once near 0 ns; the targets are taken only after the pin edges.
+    lines.append(f"meas tran rwlr_sae trig v(rwl_s) val=$&half rise=1 targ v(sae) val={0.1 * vdd} td={SENSE_RWLR}n rise=1")
     half_array = float(env["SIGNOFF_VDDA"]) / 2
-    lines.append(f"meas tran wordline trig v(cw_s) val={half_array} rise=1 targ v(cw) val={half_array} rise=1")
+    lines.append(f"meas tran wordline trig v(cw_s) val={half_array} rise=1 "
+                 f"targ v(cw) val={half_array} td={SENSE_RWLR}n rise=1")
     lines.append("meas tran vload_from find v(xreplica.rbl) at=7.5n")
     lines.append("meas tran vload_to find v(xreplica.rbl) at=8.5n")
     lines.append(".endc")
@@ -591,8 +594,13 @@ def row_parameters(log, vdda):
 def sense_timing(parameters, replica_log):
     """What the sense deck needs to place its column wordlines, from the row and replica decks."""
     values = measured(replica_log, {"rwlr_sae", "wordline"})
-    return {"c_bitline_ff": parameters["c_bitline_ff"], "i_cell_ua": parameters["i_cell0_ua"],
-            "t_rwlr_sae_ns": 1e9 * values["rwlr_sae"], "t_wordline_ns": 1e9 * values["wordline"]}
+    timing = {"c_bitline_ff": parameters["c_bitline_ff"], "i_cell_ua": parameters["i_cell0_ua"],
+              "t_rwlr_sae_ns": 1e9 * values["rwlr_sae"], "t_wordline_ns": 1e9 * values["wordline"]}
+    # Both delays follow their pin edges, and SAE must come before the sense deck releases it.
+    if not 0 < timing["t_wordline_ns"] < 1 or not 0 < timing["t_rwlr_sae_ns"] < 3:
+        raise BenchError(f"replica deck timing out of range: {timing['t_rwlr_sae_ns']:.4g} ns to SAE, "
+                         f"{timing['t_wordline_ns']:.4g} ns through the column wordline buffer")
+    return timing
 
 
 def sense_parameters(log, columns, vdd):

@@ -254,6 +254,20 @@ def test_sense_timing_from_replica_deck():
     assert timing == pytest.approx(TIMING)
 
 
+@pytest.mark.parametrize("log", ["rwlr_sae = 9.2e-10\nwordline = -3.05e-09\n",
+                                 "rwlr_sae = -1.0e-10\nwordline = 4.0e-11\n",
+                                 "rwlr_sae = 9.2e-09\nwordline = 4.0e-11\n"])
+def test_sense_timing_out_of_range_fails(log):
+    with pytest.raises(model.BenchError):
+        model.sense_timing({"c_bitline_ff": 27.6, "i_cell0_ua": 29.6}, log)
+
+
+def test_replica_deck_targets_follow_the_pin_edges():
+    for line in model.replica_deck(SS_COLD).splitlines():
+        if line.startswith(("meas tran rwlr_sae", "meas tran wordline")):
+            assert f"td={model.SENSE_RWLR}n rise=1" in line.split("targ")[1]
+
+
 def test_sense_timing_without_sense_enable_fails():
     with pytest.raises(model.BenchError):
         model.sense_timing({"c_bitline_ff": 27.6, "i_cell0_ua": 29.6}, "wordline = 4.0e-11\n")
