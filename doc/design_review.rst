@@ -10,8 +10,11 @@ part in it and read only the specification, the plan and the locked limits.
 They worked concrete cases through it on paper and reported only faults that
 they could show. A second review of the plan added cases C1 to C3, and a
 review of the first cut, which read its netlists, benches and pending list
-and re-ran single corners, added R12 to R19. Each case below names the test
-or run that covers it now, or the later part that will.
+and re-ran single corners, added R12 to R19. A review of the landed macro,
+which read its netlists, benches, model, configurations and the logs of a CI
+run, together with a review of the plan for drawing the periphery, added R20
+to R32. Each case below names the test or run that covers it now, or says
+that it is not yet built or run.
 
 2 Findings
 ==========
@@ -235,6 +238,136 @@ The table lists every finding with its severity and its fix.
        minutes in the failed run of commit 75ae702. CI is under its
        60-minute bound; the march's 35,000 iterations and the plan's aim of
        30 minutes and 250 CPU-minutes are not met.
+   * - R20
+     - The model bench's transistor read and its ready time ran at 1.2 V at
+       every corner, because the read and power decks set their own vdda and
+       vdd after the corner's header, and the last definition wins.
+     - serious
+     - Every deck that benches/model.py writes ends with the corner's vdd
+       and vdda after its body, outside its control block.
+     - tests/test_model_bench.py checks the position and the values (1.08 V)
+       in every deck written for ss_cold. In the CI run of commit a179d4d the
+       bench's transistor read equals the read row's figure at every corner
+       it ran (4.223 ns at ss_cold, against 4.258 ns before), and the model
+       tables of doc/model.md and the datasheet come from that run, with
+       sf_hot from `signoff sim` outside CI on commit fb84be8.
+   * - R21
+     - The model's leakage and supply charge were constants taken from the
+       ff_hot leakage row and the tt supply current row.
+     - serious
+     - The model bench simulates the whole macro from an operating point in
+       power-down (leakage), through a wake, a write of every bit, an edge
+       with EN low and a stopped clock (idle current), and takes the read
+       charge from its transistor read. The model adds the leakage or idle
+       current over time and a charge at every read, write and EN-low edge.
+       The model_read bench runs none of this.
+     - model bench at every corner (i_leakage_ua, i_idle_ua, q_read_pc,
+       q_write_pc, q_clock_pc, and the model's own i_pd_model_ua and
+       i_avg_model_ua), CI run of commit a179d4d and sf_hot outside CI on
+       commit fb84be8. The model's current at 50 MHz at tt is 126.0 uA
+       against the supply current row's 125.67 uA. The supply deck took
+       2.64 to 3.17 CPU-minutes a corner in that CI run, about 14.5 over the
+       five corners with sf_hot taken at the mean of the others.
+   * - R22
+     - The column bench loads each bitline with 15 fF to ground, while the
+       drawn array couples 4.54 fF of it to the neighbouring columns.
+     - serious at a 150 mV split
+     - Not built yet. The neighbours come into the column bench before the
+       sense timing is changed.
+     - Not run yet.
+   * - R23
+     - Extracted capacitors do not follow the kit's capacitance corner.
+     - serious at a 150 mV split
+     - Not built yet. A crossing run outside CI with every extracted
+       capacitor scaled comes with the re-timing of the replica.
+     - Not run yet. CI does not cover it.
+   * - R24
+     - VDDP dips at the clock edges (0.912 V at ss_cold and -40 C in a
+       read), and no row holds it.
+     - moderate
+     - Not built yet. signoff/pending lists vddp_droop.
+     - Not run yet.
+   * - R25
+     - The sa_offset bench loads the sense amplifier with plain C and R,
+       runs it from an ideal supply and prints a clipped value at the end of
+       its search.
+     - minor
+     - Not built yet.
+     - Not run yet.
+   * - R26
+     - The model's sense deck drove the sense amplifiers from ideal
+       sources, so kickback and the bitline's own discharge were missing
+       from t_sense, and its X threshold lay below the measured 3-sigma
+       offset.
+     - minor
+     - Each column of the sense deck has its bitlines on the extracted
+       array with every wordline low, its own precharge, write driver, sense
+       amplifier and output latch, and one read stack sized as a cell's on
+       its low bitline, whose wordline rises for the column's split and stays
+       high while SAE fires. The splits are measured as SAE starts to rise.
+       The X threshold is still the smallest split that both polarities
+       resolved, because the bench runs without mismatch, and
+       signoff/pending lists the gap (model_offset_threshold).
+     - tests/test_model_bench.py (no source on a bitline, wordlines placed
+       by split, the table in measured splits, replica timing in range);
+       model and model_read in the CI run of commit a179d4d, which stopped
+       at sf_hot on the replica deck's measure of the column wordline
+       buffer, and at sf_hot outside CI on commit fb84be8, which mends it.
+   * - R27
+     - The datasheet's open items left out vddp_droop, it did not say that
+       DOUT is undefined from a wake until the first read, and several
+       README figures named no run.
+     - minor
+     - The datasheet's open items are the rows of signoff/pending, DOUT
+       after a wake is stated in its ports and timing, and every figure
+       names its run. The README holds the design, its results and budget
+       tables and the two commands, and the records of earlier runs moved to
+       doc/ci_history.md, doc/model.md, doc/self_test.md and doc/layout.md.
+     - The datasheet and the README were read against signoff/pending and
+       the CI run of commit a179d4d.
+   * - R28
+     - The CPU budget was set on an 8-core machine, while a machine of this
+       kind may have 2 to 4 cores.
+     - blocker
+     - Not built yet. The cuts come before the periphery is drawn.
+     - The budget table of the README gives the total and what it implies
+       on 4 cores (CI run of commit a179d4d); no cut is made yet.
+   * - R29
+     - A replica load cell drawn from the bitcell would join all 32
+       wordlines by abutment, and a row slice's VDDP wells and rails would
+       meet the array's VDDA ones.
+     - serious
+     - Not built yet. The edge rules come with the drawn leaves.
+     - Not run yet.
+   * - R30
+     - RWLR's row load and the other cross-leaf wire estimates sit inside
+       the leaves that will be drawn, so drawing them would drop the load.
+     - serious
+     - Not built yet. The estimates move into the top netlist before the
+       replica and the column slice are drawn.
+     - Not run yet.
+   * - R31
+     - At a 150 mV split the sense margin row alone leaves a bit a failure
+       chance of 1.35e-3.
+     - serious
+     - Not built yet. A second row on the same figure (sigma/mean at most
+       0.22) comes with the re-timing.
+     - Not run yet.
+   * - R32
+     - PD raised inside a write left the word being written with a mix of
+       old and new bits, and the datasheet gave no rule for PD against an
+       access.
+     - minor
+     - The datasheet gives t_CLKPD = 10 ns, one minimum cycle, against an
+       access that ends 4.95 ns after its edge at ss_cold, and states that PD
+       inside an access may leave the accessed word with any mix of old and
+       new bits while every other word is kept.
+     - The pd_write crossing outside CI (doc/crossings.md, circuit of
+       commit a1be857): PD at 1.0 to 10 ns after a write's edge at ss_cold
+       and at 1 ns at tt and ff_hot, every word read back after the wake. The
+       written word kept its old data up to 2.4 ns and took the new data from
+       2.45 ns at ss_cold, and no other word lost a bit. PD inside a read was
+       not run.
    * - C1
      - CLK edges between ready and t_PDCLK, with EN left high, find the
        clock gate open and write a word.

@@ -13,55 +13,61 @@ sense amplifiers.
 
 The periphery runs from VDDP, which an on-macro PMOS header switches from VDD,
 and the array runs from VDDA. In power-down the header is off and VDDP is
-discharged, while the array keeps its data on VDDA. An always-on part on VDD
-then clamps every wordline low and forces DOUT, DONE and PASS low. A MATS+
-self-test runs while TEST is high (section 7).
+discharged to 0 V, while the array keeps its data on VDDA. An always-on part
+on VDD then clamps every wordline low, holds the precharge gates off and SAE
+low, and forces DOUT, DONE and PASS low. A MATS+ self-test runs while TEST is
+high (section 7).
 
-Every figure in this datasheet is an ngspice simulation with the kit's models.
-The whole-macro testbenches simulate the bitcell array from its extracted
-netlist, with the periphery and the replica column as schematics with
-estimated wire loads. The cell, column and power testbenches simulate
-schematics. The model's figures come from model/sram16x16.sv with the
-parameters of its block simulations at the same corner.
+Every electrical figure in this datasheet is an ngspice simulation with the
+kit's models, unless it is given as a figure of the model, of Icarus or of
+the OpenROAD flow. The whole-macro testbenches simulate the bitcell array from
+its extracted netlist, with the periphery and the replica column as
+schematics with estimated wire loads. The cell, column and power testbenches
+simulate schematics. The model's figures come from model/sram16x16.sv with
+the parameters of its block simulations at the same corner. Every figure
+names its run: the commit, whether it ran in CI or outside it, and the
+testbench or make target.
 
 ## 2 Ports
 
 The macro has the ports below.
 
-| Port       | Direction | Function                                                                         |
-|------------|-----------|----------------------------------------------------------------------------------|
-| CLK        | in        | Rising edge samples EN, WE, ADDR and DIN and starts an access                    |
-| EN         | in        | Access enable, low at every CLK edge from PD rising until t_PDCLK after PD falls |
-| WE         | in        | High writes DIN, low reads                                                       |
-| ADDR[3:0]  | in        | Word address                                                                     |
-| DIN[15:0]  | in        | Write data                                                                       |
-| DOUT[15:0] | out       | Read data, held until the next read, low in power-down                           |
-| PD         | in        | Power-down, asynchronous, active high                                            |
-| TEST       | in        | High runs the march, low holds the self-test logic in reset                      |
-| DONE       | out       | March finished                                                                   |
-| PASS       | out       | March passed, valid while DONE is high                                           |
-| VDD        | supply    | Periphery and always-on logic, 1.08 to 1.32 V                                    |
-| VDDA       | supply    | Array, equal to VDD in operation, down to 0.7 V in power-down                    |
-| VSS        | ground    | Common ground                                                                    |
+| Port       | Direction | Function                                                                                                         |
+|------------|-----------|------------------------------------------------------------------------------------------------------------------|
+| CLK        | in        | Rising edge samples EN, WE, ADDR and DIN and starts an access                                                    |
+| EN         | in        | Access enable, low at every CLK edge from PD rising until t_PDCLK after PD falls                                 |
+| WE         | in        | High writes DIN, low reads                                                                                       |
+| ADDR[3:0]  | in        | Word address                                                                                                     |
+| DIN[15:0]  | in        | Write data                                                                                                       |
+| DOUT[15:0] | out       | Read data, held until the next read, low in power-down, undefined from PD falling until the first read completes |
+| PD         | in        | Power-down, asynchronous, active high, rising no earlier than t_CLKPD after the last access's CLK edge           |
+| TEST       | in        | High runs the march, low holds the self-test logic in reset                                                      |
+| DONE       | out       | March finished                                                                                                   |
+| PASS       | out       | March passed, valid while DONE is high                                                                           |
+| VDD        | supply    | Periphery and always-on logic, 1.08 to 1.32 V                                                                    |
+| VDDA       | supply    | Array, equal to VDD in operation, down to 0.7 V in power-down                                                    |
+| VSS        | ground    | Common ground                                                                                                    |
 
 ## 3 Timing
 
-The timing below was simulated by `signoff run` in the CI run of commit
-cf4e437. Each holds at every corner of the configuration (tt, ss_cold, ff_hot,
-sf_hot and fs_cold) at -40 and 85 C, and the worst is given with its corner.
-Read access is measured from CLK to the last DOUT bit, with every DOUT loaded
-by a kit buf_1 and 10 fF of wire.
+The timing below comes from `signoff run` in the CI run of commit a179d4d,
+except setup and hold, which were found outside CI by `make pin-timing` on
+commit 75ae702. Each holds at every corner of the configuration (tt, ss_cold,
+ff_hot, sf_hot and fs_cold) at -40 and 85 C, and the worst is given with its
+corner. Read access is measured from CLK to the last DOUT bit, with every DOUT
+loaded by a kit buf_1 and 10 fF of wire.
 
-| Parameter                                                | Value                 | Worst at       | Source          | Testbench                    |
-|----------------------------------------------------------|-----------------------|----------------|-----------------|------------------------------|
-| Minimum cycle                                            | 10 ns                 | every corner   | extracted array | read, pattern, march, wakeup |
-| Read access, CLK to last DOUT bit                        | 4.22 ns               | ss_cold, -40 C | extracted array | read                         |
-| t_PDCLK, PD falling to the first CLK edge with EN high   | 10.5 ns               | every corner   | extracted array | wakeup                       |
-| Wake-up, PD falling to the first correct read            | 14.62 ns              | ss_cold, -40 C | extracted array | wakeup                       |
-| Ready after PD falls (internal)                          | 4.21 ns               | ss_cold, 85 C  | schematic       | power                        |
-| Write time, WWL to the cell node at half VDDA (internal) | 0.62 ns               | ss_cold, -40 C | schematic       | write                        |
-| Setup of EN, WE, ADDR and DIN to CLK                     | 0.005 ns              | ff_hot, 85 C   | schematic       | make pin-timing              |
-| Hold of EN, WE, ADDR and DIN after CLK                   | 0.252 ns              | ss_cold, -40 C | schematic       | make pin-timing              |
+| Parameter                                                | Value     | Worst at       | Source          | Run                                      |
+|----------------------------------------------------------|-----------|----------------|-----------------|------------------------------------------|
+| Minimum cycle                                            | 10 ns     | every corner   | extracted array | CI a179d4d, read, pattern, march, wakeup |
+| Read access, CLK to last DOUT bit                        | 4.22 ns   | ss_cold, -40 C | extracted array | CI a179d4d, read                         |
+| t_PDCLK, PD falling to the first CLK edge with EN high   | 10.5 ns   | every corner   | extracted array | CI a179d4d, wakeup                       |
+| t_CLKPD, last access's CLK edge to PD rising             | 10 ns     | ss_cold, -40 C | extracted array | outside CI, make crossings (pd_write)    |
+| Wake-up, PD falling to the first correct read            | 14.62 ns  | ss_cold, -40 C | extracted array | CI a179d4d, wakeup                       |
+| Ready after PD falls (internal)                          | 4.21 ns   | ss_cold, 85 C  | schematic       | CI a179d4d, power                        |
+| Write time, WWL to the cell node at half VDDA (internal) | 0.62 ns   | ss_cold, -40 C | schematic       | CI a179d4d, write                        |
+| Setup of EN, WE, ADDR and DIN to CLK                     | 0.005 ns  | ff_hot, 85 C   | schematic       | outside CI on 75ae702, make pin-timing   |
+| Hold of EN, WE, ADDR and DIN after CLK                   | 0.252 ns  | ss_cold, -40 C | schematic       | outside CI on 75ae702, make pin-timing   |
 
 Setup and hold were found outside CI by `make pin-timing`
 (scripts/pin_timing.py, recorded in doc/pin_timing.csv) on commit 75ae702,
@@ -86,73 +92,110 @@ switch together and interact through VDDP, so each figure holds to about
 The minimum cycle is the one that every whole-macro testbench runs, and a
 shorter cycle has not been simulated. The access flag's delay chain also
 delays its falling edge, so at ss_cold two CLK edges closer than about 6 to
-7 ns can give a runt wordline. The wake-up testbench clocks its first read at
-t_PDCLK after PD falls, on data written before power-down. The supply current
-of section 5 is taken at a 20 ns cycle (50 MHz).
+7 ns can give a runt wordline. That spacing comes from the design review of
+the first cut, which re-ran single corners (doc/design_review.rst, R17), and
+the commit of that run is not recorded. The supply current of section 5 is
+taken at a 20 ns cycle (50 MHz).
+
+The wake-up testbench clocks its first read at t_PDCLK after PD falls, on data
+written before power-down. DOUT is undefined from a wake (PD falling) until
+the first read completes, because the output latches on VDDP come up in any
+state (doc/failures/wake_output_latch_state.md).
+
+PD may rise no earlier than t_CLKPD = 10 ns, one minimum cycle, after the
+CLK edge of the last access. At ss_cold and -40 C an access ends when the
+precharge turns back on, 4.91 ns after the edge of a write and 4.95 ns after
+that of a read, so t_CLKPD leaves about 5 ns of margin. PD rising earlier cuts
+the access short, and the accessed word may then hold any mix of its old and
+new bits, while every other word keeps its data. In the pd_write testbench
+(doc/crossings.md, `make crossings` outside CI on the circuit of commit
+a1be857), a write that changed all 16 bits of a word left the word unchanged
+with PD 1.0 to 2.4 ns after the edge and fully written with PD 2.45 ns or
+later at ss_cold, and the other 15 words read back without error after the
+wake in every run. With PD 1 ns after the edge the word kept its old data at
+tt and was fully written at ff_hot. The runs have no mismatch, so all 16 bits
+switched together, and a mix of old and new bits was not seen. PD inside a
+read was not simulated.
 
 ## 4 Electrical results
 
 The table below gives the worst figure of every row of the specification and
 of the project over its corners, temperatures and mismatch samples, from
-`signoff run` in the CI run of commit cf4e437. A mismatch row is held to its
-mean minus 3 sigma over 30 samples with fixed seeds.
+`signoff run` in the CI run of commit a179d4d, whose figures equal those of
+the CI run of commit cf4e437 to the digits printed, but for the model rows. A
+mismatch row is held to its mean minus 3 sigma over 30 samples with fixed
+seeds. That run failed: its model benches stopped at sf_hot on a measure of
+the replica deck, so the model rows were not measured there, and the model
+rows below take sf_hot from `signoff sim` outside CI on commit fb84be8, which
+mends the measure.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, CLK to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array | CI cf4e437, read |
-| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI cf4e437, hold_snm |
-| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI cf4e437, write_margin |
-| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array | CI cf4e437, wakeup |
-| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array | CI cf4e437, leakage |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array | CI cf4e437, current |
-| March of 80 operations | passes | passes | every corner | extracted array | CI cf4e437, march |
-| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI cf4e437, pattern |
-| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI cf4e437, pattern |
-| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples | CI cf4e437, column |
-| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI cf4e437, column |
-| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI cf4e437, write |
-| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI cf4e437, retention_snm |
-| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic | CI cf4e437, power |
-| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI cf4e437, array_split |
-| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples | CI cf4e437, sa_offset |
-| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI cf4e437, retention |
-| Model read access against the extracted array | within 15% | 6.12% | ss_cold | model and extracted array | CI cf4e437, model |
-| Model read access | at most 5 ns | 4.00 ns | ss_cold | model | CI cf4e437, model_read |
-| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI cf4e437, bist_sim |
-| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI cf4e437, bist_sim |
-| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI cf4e437, bist_flow |
-| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI cf4e437, bist_flow |
-| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI cf4e437, bist_flow |
+| Read access, CLK to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array | CI a179d4d, read |
+| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI a179d4d, hold_snm |
+| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI a179d4d, write_margin |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array | CI a179d4d, wakeup |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array | CI a179d4d, leakage |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array | CI a179d4d, current |
+| March of 80 operations | passes | passes | every corner | extracted array | CI a179d4d, march |
+| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI a179d4d, pattern |
+| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI a179d4d, pattern |
+| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples | CI a179d4d, column |
+| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI a179d4d, column |
+| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI a179d4d, write |
+| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI a179d4d, retention_snm |
+| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic | CI a179d4d, power |
+| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI a179d4d, array_split |
+| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples | CI a179d4d, sa_offset |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI a179d4d, retention |
+| Model read access against the extracted array | within 15% | 5.83% | ss_cold | model and extracted array | CI a179d4d, model; sf_hot (5.79%) outside CI on fb84be8 |
+| Model read access | at most 5 ns | 3.98 ns | ss_cold | model | CI a179d4d, model_read; sf_hot (2.93 ns) outside CI on fb84be8 |
+| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI a179d4d, bist_sim |
+| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI a179d4d, bist_sim |
+| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI a179d4d, bist_flow |
+| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI a179d4d, bist_flow |
+| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI a179d4d, bist_flow |
 
-The array's own configuration (signoff/sram_array.toml) passes DRC and LVS in
-the same run, and its bitline split row is met at every corner. Both
-configurations ended SIGNOFF PASS. The items still open (the march's
-simulation budget and the march crossings) are listed in signoff/pending.
+The array's own configuration (signoff/sram_array.toml) passed DRC and LVS in
+the same run, its bitline split row is met at every corner, and it ended
+SIGNOFF PASS.
 
 The model's read access is the sum of the clock-to-wordline delay, the
 bitline development that the replica times, the sense amplifier delay at the
 split it sees and the output delay, each taken from block simulations at the
-same corner (the README, section 5). It is given below against the
-transistor read of the same corner, from the model bench of the same run.
+same corner (doc/model.md). It is given below against the transistor read
+of the same corner, from the model bench of the same run.
 
-| Corner          | Model    | Transistors | Error |
-|-----------------|----------|-------------|-------|
-| tt, 25 C        | 2.397 ns | 2.496 ns    | 3.97% |
-| ss_cold, -40 C  | 3.997 ns | 4.258 ns    | 6.12% |
-| ff_hot, 85 C    | 1.663 ns | 1.674 ns    | 0.68% |
-| sf_hot, 85 C    | 2.961 ns | 3.123 ns    | 5.18% |
-| fs_cold, -40 C  | 3.130 ns | 3.329 ns    | 5.98% |
+| Corner          | Model    | Transistors | Error | Run                  |
+|-----------------|----------|-------------|-------|----------------------|
+| tt, 25 C        | 2.375 ns | 2.496 ns    | 4.86% | CI a179d4d, model    |
+| ss_cold, -40 C  | 3.977 ns | 4.223 ns    | 5.83% | CI a179d4d, model    |
+| ff_hot, 85 C    | 1.647 ns | 1.689 ns    | 2.48% | CI a179d4d, model    |
+| sf_hot, 85 C    | 2.931 ns | 3.111 ns    | 5.79% | outside CI, fb84be8  |
+| fs_cold, -40 C  | 3.117 ns | 3.271 ns    | 4.72% | CI a179d4d, model    |
 
 Figures 1 and 2 show every mismatch sample of the hold SNM and write margin
 rows at each corner and temperature, with the limit of the row. They are made
 by `make curves` (`python3 scripts/plot_distributions.py
-build/signoff/sram16x16 doc`) from the run folder of the CI run of the table
-above. Each sample is read from its own run log, because spec/values.csv keeps
+build/signoff/sram16x16 doc`) from the run folder of the CI run of commit
+cf4e437, whose samples the table's run repeats. Each sample is read from its own run log, because spec/values.csv keeps
 only the mean minus and plus 3 sigma of each corner and temperature.
 
 ![Hold SNM samples](hold_snm_dist.png)
 
 ![Write margin samples](write_margin_dist.png)
+
+The items below are open in signoff/pending, each with the best figure
+recorded for it where there is one.
+
+| Key                    | Open                                                                                                                                                     | Best figure                                                                                                                                                   |
+|------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| march_iterations       | The march at one corner is held to 35,000 ngspice iterations and is not met                                                                              | best 60,790 at ss_cold (CI 2cda56f, march), 63,290 at ss_cold (CI cf4e437, march)                                                                             |
+| crossings_march        | The march crossings at ss_hot and sf_cold stop with "Timestep too small"                                                                                 | stopped at 785.9 ns (ss_hot) and 424.4 ns (sf_cold), while ff_cold, fs_hot and tt_cold pass (outside CI on cf4e437, make crossings)                           |
+| vddp_droop             | VDDP behind the periphery header dips at the clock edges and at sense, every whole-macro figure includes the dip, and no row holds it                    | down to 0.951 V at ss_cold and 1.130 V at ff_hot (outside CI, make pin-timing, commit not recorded), 1.03 V in a read at tt (outside CI, commit not recorded) |
+| model_offset_threshold | The model reads X below the smallest split that its sense deck resolved in both polarities, not below the sense amplifier's 3-sigma offset at the corner | smallest resolved split 7.9 to 19.3 mV over the corners (CI a179d4d, model; sf_hot outside CI on fb84be8) against a 3-sigma offset of 28.3 mV at ff_hot (CI a179d4d, sa_offset) |
+| sram_column            | The column slice (precharge, write driver, sense amplifier and output latch) is not drawn, and its configuration, layout script and row are not written  |                                                                                                                                                               |
+| sram_replica           | The replica column is not drawn, and its configuration, layout and row are not written                                                                   |                                                                                                                                                               |
 
 ## 5 Power and leakage
 
@@ -160,17 +203,22 @@ The supply current and the power-down leakage are given below. The leakage
 testbench stores eight ones and eight zeros in every column, holds PD high
 from the start and adds the VDD and VDDA currents, averaged from 50 to 99 ns.
 
-| Figure                                               | Value            | Where                | Source          | Run                    |
-|------------------------------------------------------|------------------|----------------------|-----------------|------------------------|
-| Supply current, 50 MHz, reads and writes alternating | 125.7 uA         | tt                   | extracted array | CI cf4e437, current    |
-| Power-down leakage, mixed columns                    | 0.560 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI cf4e437, leakage    |
-| Power-down leakage, all zeros or all ones            | 0.528 uA         | ff_hot, 1.32 V, 85 C | extracted array | crossings on a23ee9b   |
-| Power-down leakage, four ones in every column        | 0.552 uA         | ff_hot, 1.32 V, 85 C | extracted array | crossings on a23ee9b   |
-| VDDP in power-down                                   | 0.18 mV          | ff_hot, 1.32 V, 85 C | extracted array | sweep on 464cfda, 85 C |
-| DONE and PASS in power-down                          | 0.044 mV at most | ff_hot, 1.32 V, 85 C | extracted array | sweep on 464cfda, 85 C |
+| Figure                                               | Value            | Where                | Source          | Run                                   |
+|------------------------------------------------------|------------------|----------------------|-----------------|---------------------------------------|
+| Supply current, 50 MHz, reads and writes alternating | 125.7 uA         | tt                   | extracted array | CI a179d4d, current                   |
+| Power-down leakage, mixed columns                    | 0.560 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI a179d4d, leakage                   |
+| Power-down leakage, all zeros or all ones            | 0.528 uA         | ff_hot, 1.32 V, 85 C | extracted array | outside CI on a23ee9b, make crossings |
+| Power-down leakage, four ones in every column        | 0.552 uA         | ff_hot, 1.32 V, 85 C | extracted array | outside CI on a23ee9b, make crossings |
+| VDDP in power-down                                   | 0.18 mV          | ff_hot, 1.32 V, 85 C | extracted array | outside CI on 464cfda, make sweeps    |
+| DONE and PASS in power-down                          | 0.044 mV at most | ff_hot, 1.32 V, 85 C | extracted array | outside CI on 464cfda, make sweeps    |
+
+The model takes its own leakage, idle current and charge per read, write and
+clock edge from the model bench at each corner, and its average current with
+reads and writes alternating at 50 MHz is 126.0 uA at tt (doc/model.md,
+section 3).
 
 With 2 us of power-down instead of 100 ns the leakage changed by 0.012%
-(crossings on commit a23ee9b, doc/crossings.md).
+(outside CI, `make crossings` on commit a23ee9b, doc/crossings.md).
 
 The leakage over temperature at the fast corner and 1.32 V is given below and
 in figure 3. It was run outside CI by `make sweeps` (scripts/sweep.py) on
@@ -265,7 +313,9 @@ The bitcell array is drawn in Magic from the kit's device generators, with
 its bitlines on Metal2 and its wordlines on Metal3. Every second row is
 mirrored, so neighbouring rows share their supply rails and N-well, and five
 strap columns carry the substrate and well ties. The periphery has no layout
-yet. The dimensions of the drawn array are given below.
+yet. The dimensions of the drawn array are given below. They are those of the
+layout of commit 51f5435, which layout/sram_array.tcl has drawn unchanged
+since, and the extraction run that gave the capacitances is not recorded.
 
 | Item                            | Value                                  |
 |---------------------------------|----------------------------------------|
@@ -276,6 +326,7 @@ yet. The dimensions of the drawn array are given below.
 | Wordline capacitance, extracted | 17.7 to 23.3 fF                        |
 
 Figure 5 shows the array, made by `python3 scripts/plot_layout.py
-build/layout/sram_array.gds`.
+build/layout/sram_array.gds` and added with the layout in commit 51f5435. The
+layout is described further in doc/layout.md.
 
 ![Bitcell array](array_layout.png)

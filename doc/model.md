@@ -52,7 +52,7 @@ decks are listed below.
 | model_replica | sram_power (VDDP through its header), the replica with 16 sense amplifiers on SAE, one column wordline buffer | RWLR pin to SAE and the column wordline's delay, which place the sense deck's wordlines; c_replica (10 uA drawn from its bitline while the precharge is off) |
 | model_sense | sram_power (VDDP through its header), the replica, the extracted array with every wordline low as the bitline load, 16 columns of precharge, write driver, sense amplifier and output latch with their DOUT loads, one read stack sized as a cell's on the low bitline of each column | t_sense at measured splits from about 25 to 800 mV in both polarities (the smaller split and the slower delay taken), t_output rising and falling |
 | power | benches/power.sp | t_ready |
-| model_supply | the whole macro from an operating point in power-down with the leakage bench's data | I_leakage (1 to 5.5 ns of power-down), Q_write (word 0 written with its complement after a wake), Q_clock (an edge with EN low), I_idle (6 to 9 ns after the clock stops, with the 3 ns before printed as i_idle_early_ua) |
+| supply | the whole macro from an operating point in power-down with the leakage bench's data | I_leakage (1 to 5.5 ns of power-down), Q_write (word 0 written with its complement after a wake), Q_clock (an edge with EN low), I_idle (6 to 9 ns after the clock stops, with the 3 ns before printed as i_idle_early_ua) |
 | read | benches/read.sp | the transistor read access at the same corner, and Q_read (the read of word 0 after word 15, every output changing) |
 
 No ideal source sits on a bitline of the sense deck. Each column's low
@@ -86,7 +86,58 @@ The defaults of the model's read path are the bench's figures at tt and
 25 C on the circuit of commit f41d3ce. The run that gave them is not
 recorded beyond that. The defaults of its supply figures are MODEL_SUPPLY_DEFAULTS_RUN.
 
-## 3 Figures of the CI run of commit cf4e437
+## 3 Figures of the CI run of commit a179d4d
+
+The figures of the model bench in the CI run of commit a179d4d are given
+below, each at the corner's own temperature. In that run the bench stopped at
+sf_hot, because the replica deck's measure of the column wordline buffer took
+a glitch of the buffer's output near 0 ns for its edge, which placed the sense
+deck's wordlines after their release. Commit fb84be8 takes that measure and
+the SAE measure only after the pin edges and stops the bench on a delay out
+of range, and its sf_hot figures come from `signoff sim` outside CI. The
+bench's transistor read is that of the read row at the same corner and
+temperature.
+
+| Corner | Model read access | Transistor read access | Error | Run |
+|---|---|---|---|---|
+| tt, 25 C | 2.375 ns | 2.496 ns | 4.86% | CI a179d4d |
+| ss_cold, -40 C | 3.977 ns | 4.223 ns | 5.83% | CI a179d4d |
+| ff_hot, 85 C | 1.647 ns | 1.689 ns | 2.48% | CI a179d4d |
+| sf_hot, 85 C | 2.931 ns | 3.111 ns | 5.79% | outside CI, fb84be8 |
+| fs_cold, -40 C | 3.117 ns | 3.271 ns | 4.72% | CI a179d4d |
+
+The model reads short at every corner. Part of it is the header: the row
+deck carries only the control, decoder and replica on VDDP, and the sense
+deck only the sense amplifiers and outputs, while in the macro all of them
+draw on VDDP together (doc/failures/model_ideal_vddp.md).
+
+The supply figures of the same run are given below, VDD and VDDA together.
+The model's average current is that of model/model_supply.sv, reads and
+writes alternating at 50 MHz, which the supply current row measures on
+transistors at tt.
+
+| Corner | Leakage (uA) | Idle (uA) | Idle 3 ns earlier (uA) | Q_read (pC) | Q_write (pC) | Q_clock (pC) | Model at 50 MHz (uA) | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 0.0104 | 0.152 | 0.224 | 3.104 | 1.929 | 0.536 | 126.0 | CI a179d4d |
+| ss_cold, -40 C | 0.0005148 | 0.075 | 0.63 | 2.697 | 1.688 | 0.473 | 109.7 | CI a179d4d |
+| ff_hot, 85 C | 0.5604 | 2.52 | 2.55 | 3.570 | 2.226 | 0.630 | 147.4 | CI a179d4d |
+| sf_hot, 85 C | 0.09261 | 0.629 | 0.783 | 2.773 | 1.742 | 0.484 | 113.5 | outside CI, fb84be8 |
+| fs_cold, -40 C | 0.003126 | 0.0982 | 0.336 | 2.718 | 1.717 | 0.477 | 111.0 | CI a179d4d |
+
+The model's average current at tt, 126.0 uA, lies within 0.3% of the
+supply current row's 125.67 uA on transistors in the same run. The power-down
+leakage at ff_hot, 0.560 uA, equals the leakage row's figure to 0.1%, taken 1
+to 5.5 ns after the operating point in power-down instead of 50 to 99 ns. The
+idle current is still settling 6 to 9 ns after the clock stops at every
+corner but ff_hot (the column "3 ns earlier" shows by how much), so it is an
+upper bound there, and it is small beside the charge of one access at any
+clock rate. A read costs more than a write because every DOUT bit and the
+full swing of one bitline in each column are charged. In the CI run the
+supply deck took 3.17 (tt), 3.15 (ss_cold), 2.64 (ff_hot) and 2.68 (fs_cold)
+CPU-minutes, and its sf_hot run is not timed there. With sf_hot taken at the
+mean of the others, the five corners add about 14.5 CPU-minutes.
+
+## 4 Figures of the CI run of commit cf4e437
 
 The figures of the model bench in the CI run of commit cf4e437 are given
 below, each at the corner's own temperature.
@@ -104,15 +155,12 @@ deck carries only the control, decoder and replica on VDDP, and the sense
 deck only the sense amplifiers and outputs, while in the macro all of them
 draw on VDDP together (doc/failures/model_ideal_vddp.md). The bench's own
 transistor read at ss_cold and -40 C gave 4.258 ns, 0.8% above the read
-row's 4.223 ns from the same deck at the same point. The two runs take their
-cell netlists as signoff writes them for a command and for a deck, and the
-difference was not traced further in this run. Finding R20 of the Design
-review of the sram16x16 plan (Review of the landed macro) gives its cause:
-the bench places the read deck's own vdda and the power deck's own vdd, both
-1.2 V, after the corner's header, and the last definition wins, so those
-decks run at 1.2 V at every corner.
+row's 4.223 ns from the same deck at the same point, because the bench then
+placed the read deck's own vdda and the power deck's own vdd, both 1.2 V,
+after the corner's header, and the last definition wins. Every deck of the
+bench now ends with the corner's supplies.
 
-## 4 Planted fault
+## 5 Planted fault
 
 With the planted output pull-up (tests/faults/dout_pullup_narrow.patch), the
 sense deck gave a rising output delay of 0.97 ns (ff_hot) to 1.91 ns
