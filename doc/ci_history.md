@@ -34,8 +34,10 @@ read access of 5.177 ns, 0.177 ns over the row. Every other row passed with
 the figures of the CI run of commit cf4e437 to the digits printed, the
 array's configuration ended SIGNOFF PASS, and the three other planted faults
 were caught. Commit fb84be8 mends the measure, and model_read and model at
-sf_hot then gave 2.931 ns and 5.79% in `signoff sim` runs outside CI. No CI
-run of commit fb84be8 or later was made before this record was written.
+sf_hot then gave 2.931 ns and 5.79% in `signoff sim` runs outside CI, and
+both benches at all five corners on commit 73b7c38 gave the figures of this
+run at the four others. No CI run of commit fb84be8 or later was made before
+this record was written.
 
 The run took 87 minutes. Each deck that it shares with the run of commit
 cf4e437 took the same iterations and about 1.5 times the CPU time (the march

@@ -94,9 +94,11 @@ sf_hot, because the replica deck's measure of the column wordline buffer took
 a glitch of the buffer's output near 0 ns for its edge, which placed the sense
 deck's wordlines after their release. Commit fb84be8 takes that measure and
 the SAE measure only after the pin edges and stops the bench on a delay out
-of range, and its sf_hot figures come from `signoff sim` outside CI. The
-bench's transistor read is that of the read row at the same corner and
-temperature.
+of range, and its sf_hot figures come from `signoff sim` outside CI. A
+`signoff sim` of both model benches at all five corners on commit 73b7c38,
+outside CI, gave the same figures at every corner, 49,161 iterations for the
+model bench and 22,949 for model_read. The bench's transistor read is that of
+the read row at the same corner and temperature.
 
 | Corner | Model read access | Transistor read access | Error | Run |
 |---|---|---|---|---|
