@@ -348,7 +348,6 @@ def sense_deck(env, timing):
 
     half = vdd / 2
     lines += [".control", f"tran 0.05n {stop:.3f}n uic", "rusage traniter", f"let half = {half}"]
-    lines.append(f"meas tran sae_at when v(sae)=$&half td={SENSE_RWLR}n rise=1")
     lines.append(f"meas tran sae_start when v(sae)={0.1 * vdd} td={SENSE_RWLR}n rise=1")
     for bit, split, one in columns:
         node = f"set{bit}" if one else f"clear{bit}"

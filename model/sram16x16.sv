@@ -127,8 +127,8 @@ module sram16x16 (
   endtask
 
   // The defaults are the model bench's figures at tt and 25 C from a run of
-  // `signoff sim` outside CI on commit 6584447. The
-  // supply figures are VDD and VDDA together.
+  // `signoff sim` outside CI on commit 6584447. The supply figures are VDD
+  // and VDDA together.
   real default_v_cell [0:8] = '{1.20, 1.05, 0.90, 0.75, 0.60, 0.45, 0.30, 0.15, 0.00};
   real default_i_cell [0:8] = '{57.559, 56.4486, 55.152, 53.5742, 51.4718, 48.0556, 40.8998, 25.6525, 0.0701};
   real default_split [0:5] = '{7.933, 31.694, 84.547, 182.44, 385.89, 740.843};
