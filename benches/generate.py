@@ -189,7 +189,14 @@ def storage_node(word, bit, node="q"):
 
 
 def presets(bench):
-    """Every latch starts in a state, since a symmetric cell's operating point is metastable."""
+    """Every latch starts in a state, since a symmetric cell's operating point is metastable.
+
+    A bench that starts from an operating point holds only the true node of each cell, and the
+    cell solves its complement. ngspice clears the matrix row of every .ic node against every
+    other node on each Newton iteration of that operating point, so the 512 held nodes of both
+    sides made each iteration about six times dearer than the same point without them
+    (doc/failures/held_node_operating_point.md). A bench started from zero (uic) holds both.
+    """
     lines = ["* stored data and latch states at t = 0"]
     high_level = "vret" if bench.retained else "vdda"
     for word, value in stored(bench).items():
@@ -197,7 +204,10 @@ def presets(bench):
         for bit in range(BITS):
             high = (value >> bit) & 1
             true, complement = (storage_node(word, bit, node) for node in ("q", "qb"))
-            nodes.append(f"v({true})={{{high_level if high else '0'}}} v({complement})={{{'0' if high else high_level}}}")
+            held = f"v({true})={{{high_level if high else '0'}}}"
+            if bench.powered:
+                held += f" v({complement})={{{'0' if high else high_level}}}"
+            nodes.append(held)
         for first in range(0, BITS, 4):
             lines.append(".ic " + " ".join(nodes[first:first + 4]))
     latches = [f"v(xdut.xdout{bit}.q)=0 v(xdut.xdout{bit}.qb)={{vdd}}" for bit in range(BITS)]
