@@ -25,27 +25,42 @@ vhi   hi   0 {vhigh}
 vlo   lo   0 {vlow}
 
 * ------------------------------------------------------------------------------
+* Periphery supply
+* ------------------------------------------------------------------------------
+* VDDP is made by the header, the discharge device and the VDDP wire of
+* sram_power, with the header gate held low, so the amplifier and its output
+* latch fire through the header as in the macro. A whole sram_power would add
+* only its always-on gates, which are static here and double the run time.
+* Keep these sizes equal to those of sram_power.
+
+vgnd   gnd_s 0 0
+xbhdr  hdrg  gnd_s vdd 0 sg13g2_buf_2                        $ as the header gate driver
+xhdr   vddp  hdrg  vdd vdd sg13_lv_pmos w=10.0u l=0.13u ng=10
+xdis   vddp  hdrg  0   0   sg13_lv_nmos w=1.00u l=0.13u
+xwvddp vddp  0     cparasitic c=200f                         $ VDDP grid wire
+
+* ------------------------------------------------------------------------------
 * Bench drivers
 * ------------------------------------------------------------------------------
+* SAE is driven from VDDP, as the replica's enable driver is in the macro.
 
 vsae  sae_s 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 1n 3n)
 vtie  tie   0 {vdd}
-vgnd  gnd_s 0 0
-xbsae sae   sae_s vdd 0 sg13g2_buf_1
-xbbl  blsrc tie   hi  0 sg13g2_buf_1
-xbblb blbsrc tie  lo  0 sg13g2_buf_1
-xbiso iso   gnd_s vdd 0 sg13g2_buf_1
-rbl   blsrc  bl   10k
-rblb  blbsrc blb  10k
-cbl   bl   0 21f                             $ bitline with its 16 cells and periphery
-cblb  blb  0 21f
+xbsae sae    sae_s vddp 0 sg13g2_buf_1
+xbbl  blsrc  tie   hi   0 sg13g2_buf_1
+xbblb blbsrc tie   lo   0 sg13g2_buf_1
+xbiso iso    gnd_s vdd  0 sg13g2_buf_1
+xrbl  blsrc  bl    0 rppd w=0.5u l=19.5u                     $ 10.0 kOhm
+xrblb blbsrc blb   0 rppd w=0.5u l=19.5u                     $ as BL
+xcbl  bl     0 cparasitic c=21f                              $ bitline with its 16 cells and periphery
+xcblb blb    0 cparasitic c=21f                              $ as BL
 
 * ------------------------------------------------------------------------------
 * Sense amplifier and its load
 * ------------------------------------------------------------------------------
 
-xsense bl blb sae setb rstb vdd 0 sram_sense_amp
-xdout  setb rstb iso dout vdd vdd 0 sram_dout
+xsense bl blb sae setb rstb vddp 0 sram_sense_amp
+xdout  setb rstb iso dout vddp vdd 0 sram_dout
 xload  out dout vdd 0 sg13g2_buf_1
 xwire  dout 0 cparasitic c=10f
 .ic v(xdout.q)=0 v(xdout.qb)={vdd}
@@ -54,19 +69,31 @@ xwire  dout 0 cparasitic c=10f
 * Bisection
 * ------------------------------------------------------------------------------
 * A decision for BL (SETB low) means the offset lies below the tried split.
+* An offset at the end of the range, or a run with VDDP not up at SAE, prints
+* no offset, so the row fails.
 
 .control
-save v(setb) v(rstb)
-let low  = -0.128
-let high = 0.128
-let step = 0
+let span   = 0.128
+let low    = -span
+let high   = span
+let step   = 0
+let try    = 0
+let supply = 0
+let awake  = 1
+
+save v(setb) v(rstb) v(vdd) v(vddp)
 while step < 10
   let try = (low + high)/2
   alterparam vsplit = $&try
   reset
   tran 5p 1.3n
+  let supply = v(vdd)[0]
   meas tran vset   find v(setb) at=1.2n
   meas tran vreset find v(rstb) at=1.2n
+  meas tran vddp0  find v(vddp) at=0.5n
+  if vddp0 lt 0.9*supply
+    let awake = 0
+  end
   if vset lt vreset
     let high = try
   else
@@ -74,8 +101,20 @@ while step < 10
   end
   let step = step + 1
 end
+
+* figure
 let offset = 1000*(low + high)/2
-echo "offset_mv = $&offset"
+let inside = (low gt -span) & (high lt span)
+let found  = inside & awake
+if found
+  echo "offset_mv = $&offset"
+end
+if inside eq 0
+  echo "sa_offset: the offset lies at or beyond the end of the +-128 mV search range"
+end
+if awake eq 0
+  echo "sa_offset: VDDP was below 90% of VDD when SAE rose"
+end
 .endc
 
 .end
