@@ -355,11 +355,27 @@ def access_times(bench, edges):
     return lines + worst_of(names, "worst") + ["let t_access = 1e9*worst"]
 
 
+def periphery_low(bench):
+    """Lowest VDDP over each read's cycle, from its rising CLK edge to the next, as a share of VDD.
+
+    The cycle's second half is included, since VDDP dips again after CLK falls.
+    """
+    lines, names = [], []
+    for number, (index, _, _) in enumerate(reads(bench)):
+        name = f"vp{number}"
+        lines.append(f"meas tran {name} min v(xdut.vddp) from={bench.edge(index):.3f}n to={bench.edge(index + 1):.3f}n")
+        names.append(name)
+    lines += [f"let vddp_low = {names[0]}"]
+    for name in names[1:]:
+        lines += [f"if {name} lt vddp_low", f"  let vddp_low = {name}", "end"]
+    return lines + ["let vddp_min_ratio = vddp_low/vsupply", 'echo "vddp_min_ratio = $&vddp_min_ratio"']
+
+
 def read_bench():
     bench = Bench("read", "read access, clock to the last DOUT bit, both polarities")
     bench.preset = {15: 0x0000, 0: 0xFFFF}
     bench.accesses = [Access(True, False, 15), Access(True, False, 0), Access(True, False, 15)]
-    bench.measures = access_times(bench, [(1, True), (2, False)])
+    bench.measures = access_times(bench, [(1, True), (2, False)]) + periphery_low(bench)
     bench.control = ['if errors = 0', '  echo "t_access_ns = $&t_access"', 'end', 'echo "read_errors = $&errors"']
     return bench
 

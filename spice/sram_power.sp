@@ -13,12 +13,23 @@
 
 xpdb   pdb   PD    VDD VSS sg13g2_inv_1
 xpdd1  pdd   PD    VDD VSS sg13g2_dlygate4sd1_1
-xpdd2  hdrg  pdd   VDD VSS sg13g2_buf_2                $ header gate, 10 um of PMOS
+xpdd2  hdrg  pdd   VDD VSS sg13g2_buf_2                $ header gate, 30 um of PMOS
 
-* header and discharge
-xhdr   VDDP hdrg VDD VDD sg13_lv_pmos w=10.0u l=0.13u ng=10  $ VDDP up in 6 ns at ss_cold, 50 nA off at ff_hot
-xdis   VDDP hdrg VSS VSS sg13_lv_nmos w=1.00u l=0.13u        $ empties VDDP in a few ns, every wake starts at 0 V
+* header, discharge and decoupling
+* A read draws VDDP down as SAE rises and again at the phase end, when PCHB
+* falls, SAE falls and the 16 sense amplifiers recharge their integration
+* nodes. At ss_cold the phase ends as CLK falls, and the clock gate and the
+* register clocks draw in the same nanosecond. The header and the capacitor
+* are sized together for the vddp_droop row (VDDP at least 90% of VDD), as a
+* capacitor alone would slow ready past the 6 ns of power_ready.
+* The capacitor is a MIM in Metal5 and TopMetal1 over the array, which is
+* routed in Metal1 to Metal3, so it takes no area beside the periphery and
+* passes no current. A thin-oxide MOS capacitor of the same value would need
+* about 250 um2 of its own active area and draw gate current while VDDP is up.
+xhdr   VDDP hdrg VDD VDD sg13_lv_pmos w=30.0u l=0.13u ng=30  $ ready 3.7 ns and dip 73 mV at ss_cold, 140 nA off at ff_hot
+xdis   VDDP hdrg VSS VSS sg13_lv_nmos w=2.00u l=0.13u        $ twice the VDDP charge, emptied in the same time
 xcdec  VDDP VSS cparasitic c=200f                            $ VDDP grid wire
+xcdcp  VDDP VSS cap_cmim w=60.0u l=30.0u                     $ MIM, 2.7 pF in 1800 um2
 
 * ------------------------------------------------------------------------------
 * VDDP detector

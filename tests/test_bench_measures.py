@@ -98,6 +98,35 @@ def test_worst_is_the_latest_in_any_order(tmp_path, times):
 
 
 # ------------------------------------------------------------------------------
+# Periphery supply in a read
+# ------------------------------------------------------------------------------
+
+def vddp_sources(bench, dips):
+    """VDDP inside an xdut ramps up during the wake, then dips once in each read cycle.
+
+    dips holds (ns after the cycle's rising edge, level) for each read in turn.
+    """
+    points = [(0.0, 0.0), (6.0, 0.5), (8.0, 1.2)]
+    for (index, _, _), (offset, level) in zip(generate.reads(bench), dips):
+        time = bench.edge(index) + offset
+        points += [(time - 0.2, 1.2), (time, level), (time + 0.2, 1.2)]
+    wave = " ".join(f"{time:.3f}n {level}" for time, level in points)
+    return ["vvdd vdd 0 1.2", ".subckt probe", f"vp vddp 0 pwl({wave})", "rp vddp 0 1k", ".ends probe", "xdut probe"]
+
+
+@pytest.mark.parametrize("dips, lowest", [([(3.0, 1.10), (3.0, 1.05), (6.0, 1.12)], 1.05),
+                                          ([(3.0, 1.10), (3.0, 1.11), (6.0, 1.02)], 1.02),
+                                          ([(6.0, 1.00), (3.0, 1.11), (3.0, 1.08)], 1.00)])
+def test_vddp_ratio_is_the_lowest_dip_of_any_read(tmp_path, dips, lowest):
+    # The wake ramp lies before the first read's edge and must not count.
+    bench = generate.read_bench()
+    control = [".control", f"tran 0.05n {bench.end():.3f}n", "meas tran vsupply find v(vdd) at=1n",
+               *generate.periphery_low(bench), ".endc"]
+    text = run_ngspice(tmp_path, vddp_sources(bench, dips) + control)
+    assert value(text, "vddp_min_ratio") == pytest.approx(lowest / 1.2, abs=0.002)
+
+
+# ------------------------------------------------------------------------------
 # Generated files
 # ------------------------------------------------------------------------------
 
