@@ -27,17 +27,18 @@ vlo   lo   0 {vlow}
 * ------------------------------------------------------------------------------
 * Periphery supply
 * ------------------------------------------------------------------------------
-* VDDP is made by the header, the discharge device and the VDDP wire of
-* sram_power, with the header gate held low, so the amplifier and its output
-* latch fire through the header as in the macro. A whole sram_power would add
-* only its always-on gates, which are static here and double the run time.
-* Keep these sizes equal to those of sram_power.
+* VDDP is made by the header, the discharge device, the VDDP wire and the
+* decoupling capacitor of sram_power, with the header gate held low, so the
+* amplifier and its output latch fire through the header as in the macro. A
+* whole sram_power would add only its always-on gates, which are static here
+* and double the run time. Keep these sizes equal to those of sram_power.
 
 vgnd   gnd_s 0 0
 xbhdr  hdrg  gnd_s vdd 0 sg13g2_buf_2                        $ as the header gate driver
-xhdr   vddp  hdrg  vdd vdd sg13_lv_pmos w=10.0u l=0.13u ng=10
-xdis   vddp  hdrg  0   0   sg13_lv_nmos w=1.00u l=0.13u
+xhdr   vddp  hdrg  vdd vdd sg13_lv_pmos w=30.0u l=0.13u ng=30
+xdis   vddp  hdrg  0   0   sg13_lv_nmos w=2.00u l=0.13u
 xwvddp vddp  0     cparasitic c=200f                         $ VDDP grid wire
+xcvddp vddp  0     cap_cmim w=60.0u l=30.0u                  $ VDDP decoupling
 
 * ------------------------------------------------------------------------------
 * Bench drivers
