@@ -67,18 +67,18 @@ rfblb bflo  blb   1e12
 * Loads of the rest of the macro
 * ------------------------------------------------------------------------------
 * Gate loads of the other 15 columns on PCHB, WRP and SAE and of the other 15
-* cells of the row on RWL and WWL. The bitline and wordline wires are the
-* largest of the drawn array's extraction, as the replica's are, so this is
-* its slowest column.
+* cells of the row on RWL and WWL, less the devices of the two neighbour
+* bitlines below. The bitline and wordline wires are the largest of the drawn
+* array's extraction, as the replica's are, so this is its slowest column.
 
-xlrwl 0    rwl  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=30   $ 30 read access gates
+xlrwl 0    rwl  0    0    sg13_lv_nmos w=8.4u  l=0.13u ng=28   $ 28 read access gates
 xwrwl rwl  0    cparasitic c=23f                           $ inner RWL, 23.3 fF extracted
 xlwwl 0    wwl  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=30   $ 30 write access gates
 xwwwl wwl  0    cparasitic c=18f                           $ WWL, 17.7 fF extracted
-xlpch vdda pchb vdda vdda sg13_lv_pmos w=16.5u l=0.13u ng=15   $ 15 precharge and equaliser sets
+xlpch vdda pchb vdda vdda sg13_lv_pmos w=15.7u l=0.13u ng=15   $ 15 precharge and equaliser sets, less the neighbours' two
 xwpch pchb 0    cparasitic c=15f
 xlwrp 0    wrp  0    0    sg13_lv_nmos w=30u   l=0.13u ng=30   $ 15 write driver phase pairs
-xlsen 0    sae  0    0    sg13_lv_nmos w=15u   l=0.13u ng=15   $ 15 sense amplifier tails
+xlsen 0    sae  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=15   $ 15 sense amplifier tails
 xlsep vddp sae  vddp vddp sg13_lv_pmos w=30u   l=0.13u ng=30   $ 15 sets of four reset devices
 
 * ------------------------------------------------------------------------------
@@ -95,8 +95,8 @@ xsense bl blb sae setb rstb vddp 0 sram_sense_amp
 xdout  setb rstb iso dout vddp vdd 0 sram_dout
 xload  out dout vdd 0 sg13g2_buf_1
 xwout  dout 0 cparasitic c=10f
-xwbl   bl   0 cparasitic c=15f                              $ BL beside a strap, 14.7 fF extracted
-xwblb  blb  0 cparasitic c=15f                              $ as BL
+xwbl   bl   0 cparasitic c=10.46f                           $ 15 fF less the coupling below
+xwblb  blb  0 cparasitic c=10.46f                           $ as BL
 xcell0  bl blb wwl rwl vdda 0 sram_bitcell
 xcell1   bl blb wwlx 0 vdda 0 sram_bitcell
 xcell2   bl blb wwlx 0 vdda 0 sram_bitcell
@@ -131,6 +131,49 @@ xrep   rwlr pchb vdd 0 sae vdda vddp 0 sram_replica
 .ic v(xcell13.q)=0 v(xcell13.qb)={vdda}
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdda}
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdda}
+
+* ------------------------------------------------------------------------------
+* Neighbour bitlines
+* ------------------------------------------------------------------------------
+* The columns are not mirrored, so BL runs beside the previous column's BLB and
+* BLB beside the next column's BL. An inner bitline of the extraction has
+* 12.84 fF, of which 4.54 fF is to that neighbour and 8.30 fF to the rails and
+* wordlines. The coupling is part of that total, so it is taken out of this
+* column's 15 fF, which stays the slowest total.
+*
+* Each neighbour is that one bitline, with its precharge device, a cell's read
+* stack on RWL and the loads of its own column: the off access drains of its
+* 16 cells but the read one (31 devices of 0.3 um, lumped), its write driver's
+* phase device and its sense amplifier's input gate. The stack's data gate
+* follows the read, so the neighbour beside the bitline that stays high falls
+* (BL_NEXT in the read of 0, BLB_PREV in the read of 1). RWL stays low in the
+* offset search, so the neighbours rest at VDDA there.
+
+vprv  prv_s 0 pwl(0 0 4.0n 0 4.1n {vdd})
+vnxt  nxt_s 0 pwl(0 {vdd} 4.0n {vdd} 4.1n 0)
+xbprv dprv  prv_s vdda 0 sg13g2_buf_1                        $ stored node of the read cell, at VDDA
+xbnxt dnxt  nxt_s vdda 0 sg13g2_buf_1
+
+xcbl   bl   blb_prev cparasitic c=4.54f
+xcblb  blb  bl_next  cparasitic c=4.54f
+
+* previous column's BLB
+xwblbp   blb_prev 0 cparasitic c=8.30f
+xpreblbp blb_prev pchb vdda vdda sg13_lv_pmos w=0.40u l=0.13u   $ as the column precharge
+xrablbp  blb_prev rwl  rsprv 0   sg13_lv_nmos w=0.30u l=0.13u   $ read stack as the cell's
+xrdblbp  rsprv    dprv 0     0   sg13_lv_nmos w=0.30u l=0.13u
+xoffblbp blb_prev 0    0     0   sg13_lv_nmos w=9.3u l=0.13u ng=31 ad=3.16p as=3.16p pd=39.7u ps=39.7u
+xwdblbp  blb_prev 0    0     0   sg13_lv_nmos w=1.00u l=0.13u   $ write driver phase device
+xsablbp  0        blb_prev 0 0   sg13_lv_nmos w=6.00u l=0.13u   $ sense amplifier input gate
+
+* next column's BL
+xwbln    bl_next  0 cparasitic c=8.30f
+xprebln  bl_next  pchb vdda vdda sg13_lv_pmos w=0.40u l=0.13u
+xrabln   bl_next  rwl  rsnxt 0   sg13_lv_nmos w=0.30u l=0.13u
+xrdbln   rsnxt    dnxt 0     0   sg13_lv_nmos w=0.30u l=0.13u
+xoffbln  bl_next  0    0     0   sg13_lv_nmos w=9.3u l=0.13u ng=31 ad=3.16p as=3.16p pd=39.7u ps=39.7u
+xwdbln   bl_next  0    0     0   sg13_lv_nmos w=1.00u l=0.13u
+xsabln   0        bl_next 0  0   sg13_lv_nmos w=6.00u l=0.13u
 
 * ------------------------------------------------------------------------------
 * Read run, then the offset search
