@@ -83,7 +83,7 @@ The table lists every finding with its severity and its fix.
      - An always-on NMOS discharges VDDP in power-down, so every wake starts
        from 0 V. All 16 words are checked after the wake.
      - wakeup at every corner and both temperature ends checks every storage
-       node of all 16 words after the timed read. The planted header ten
+       node of all 16 words after the timed read. The planted header thirty
        times too narrow (tests/faults/header_narrow.patch) fails the
        power_ready row of the short sram_power bench.
    * - R6
@@ -272,9 +272,13 @@ The table lists every finding with its severity and its fix.
      - The column bench loads each bitline with 15 fF to ground, while the
        drawn array couples 4.54 fF of it to the neighbouring columns.
      - serious at a 150 mV split
-     - Not built yet. The neighbours come into the column bench before the
-       sense timing is changed.
-     - Not run yet.
+     - The column bench carries the previous column's BLB beside BL and the
+       next column's BL beside BLB, each coupled by 4.54 fF taken out of the
+       bitline's 15 fF, with its own precharge device, a cell's read stack on
+       RWL and its column's loads. In each read the neighbour beside the
+       bitline that stays high falls.
+     - sense_margin and column_ok at every corner and both temperature ends
+       (CIRUN).
    * - R23
      - Extracted capacitors do not follow the kit's capacitance corner.
      - serious at a 150 mV split
@@ -285,15 +289,26 @@ The table lists every finding with its severity and its fix.
      - VDDP dips at the clock edges (0.912 V at ss_cold and -40 C in a
        read), and no row holds it.
      - moderate
-     - Not built yet. signoff/pending lists vddp_droop.
-     - Not run yet.
+     - The header is 30 um wide and a 2.7 pF MIM capacitor sits on VDDP,
+       sized together, since a capacitor alone slows ready. The read deck
+       prints VDDP's lowest level over each read's cycle, from its CLK edge
+       to the next, as a share of VDD, and the project row vddp_droop holds
+       it at 0.90 or more. The dip's cause is in doc/failures/vddp_droop.md.
+     - vddp_droop on the read deck at every corner and both temperature
+       ends; power_ready, wake_up and pd_leakage (CIRUN).
    * - R25
      - The sa_offset bench loads the sense amplifier with plain C and R,
        runs it from an ideal supply and prints a clipped value at the end of
        its search.
      - minor
-     - Not built yet.
-     - Not run yet.
+     - The inputs are driven through kit rppd resistors onto kit cparasitic
+       loads, the amplifier and its output latch run from VDDP behind the
+       header, discharge device and capacitor of sram_power, and a search
+       that ends at either end of its range, or a step with VDDP below 90%
+       of VDD at SAE, prints no offset.
+     - sa_offset at every corner (CIRUN); tests/test_sa_offset.py runs the
+       bench at tt and a copy with a 200 mV source in series with one
+       input, which must print no offset.
    * - R26
      - The model's sense deck drove the sense amplifiers from ideal
        sources, so kickback and the bitline's own discharge were missing

@@ -16,3 +16,27 @@ ngspice's list. Whether the march had read a wrong value before either stop
 was not looked at.
 
 Fix: none yet. The two cases stand in signoff/pending under crossings_march.
+
+## Runs on commit 56900eb
+
+The sf_cold crossing ran again outside CI on commit 56900eb, with the 10 um
+header of the time, as a copy of its `signoff sim` deck that saved every node
+from 415 ns. It stopped at 424.428 ns as before, after 68,536 transient
+iterations, 1,313 of them on the last time point, again naming the bench
+clock buffer's internal node. That node sat at 0 V within a few microvolts
+through the last steps, with CLK high and steady 2.93 ns after its rising
+edge. The steps before the stop were 80 to 95 ps long and nothing had settled
+badly: a write of ones into word 11 was under way (its true nodes at 0.38 V
+five steps before the stop and at 1.087 V, 7 mV above VDDA, on the last), the
+control block's write-pulse delay chain (xw4, xw5) was switching, and the
+read-stack nodes of words 12 and 13, which float between two off devices,
+sat 0.10 to 0.13 V below ground. ngspice names one node that failed its
+convergence test, and a node at 0 V is held there to the absolute tolerance
+of 1 uV, so the name need not point at the cause.
+
+The same deck restarted from the saved node voltages 0.44 ns before the stop
+(uic, the device-internal nodes started at 0 V) ran through the next 1 ns in
+180 iterations. The stop depends on the exact state, as a convergence failure
+at a steep edge would, and this restart cannot be used to try settings in
+minutes. The crossings at sf_cold and ss_hot were then started on commit
+af78c78, with the 30 um header and the VDDP capacitor (doc/crossings.md).
