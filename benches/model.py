@@ -262,6 +262,12 @@ SENSE_PRECHARGE_OFF = 1.0    # ns, pin edge of the precharge gate
 SENSE_RWLR = 3.0             # ns, pin edge of the replica wordline
 EDGE = 0.1                   # ns, source edges
 
+# The sense and replica decks start (uic) with VDDP up. The kit's MIM capacitor on
+# VDDP has an inner node behind its series resistor, which would start at 0 V and
+# pull VDDP down to about 0.15 V, and VDDP would then still be charging when SAE
+# fires, so that node is held as well.
+VDDP_UP = ["v(vddp)={vdd}", "v(xpower.xcdcp.1)={vdd}"]
+
 
 def sense_columns():
     """(bit, target split in mV, reads one) of all 16 columns.
@@ -334,7 +340,7 @@ def sense_deck(env, timing):
               for bit, _, one in columns]
     nodes += [f"v(xarray.xcell{word}_{bit}_q)=0 v(xarray.xcell{word}_{bit}_qb)={{vdda}}"
               for word in range(WORDS) for bit in range(BITS)]
-    nodes += ["v(xreplica.rbl)={vdda}", "v(vddp)={vdd}"]
+    nodes += ["v(xreplica.rbl)={vdda}", *VDDP_UP]
     for first in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(nodes[first:first + 4]))
     lines.append("")
@@ -395,7 +401,7 @@ def replica_deck(env):
     lines.append("xra vdda cw rs 0 sg13_lv_nmos w=0.30u l=0.13u")
     lines.append("xrd rs vdda 0 0 sg13_lv_nmos w=0.30u l=0.13u")
     lines.append(f"iload xreplica.rbl 0 pwl(0 0 7.5n 0 7.51n {INJECTED_UA}u)")
-    lines.append(".ic v(xreplica.rbl)={vdda} v(vddp)={vdd}")
+    lines.append(".ic v(xreplica.rbl)={vdda} " + " ".join(VDDP_UP))
     lines.append(".save v(xreplica.rbl) v(rwl_s) v(sae) v(cw_s) v(cw)")
     lines.append(".options method=gear reltol=1e-3 klu")
     lines += [".control", "tran 0.05n 8.6n uic", "rusage traniter", f"let half = {vdd / 2}"]
