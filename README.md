@@ -132,7 +132,7 @@ project, each of which must turn a passing row into a failing one.
 |---|---|---|
 | tests/faults/write_driver_data_swapped.patch | The write driver's data and its complement swapped | write_time |
 | tests/faults/header_narrow.patch | The periphery header drawn with one finger instead of thirty | power_ready |
-| tests/faults/dout_pullup_narrow.patch | The output stage's series pull-up pair drawn at 0.15 um instead of 1.5 um | model_read_access, through the model's output delay from its sense deck (at ss_cold) |
+| tests/faults/dout_pullup_narrow.patch | The output stage's series pull-up pair drawn at a keeper's size, 0.15 by 0.20 um, instead of 1.5 um wide | model_read_access, through the model's output delay from its sense deck (at ss_cold) |
 | tests/faults/bist_descending_order.patch | The descending element of the march not inverting the address | bist_bench |
 | tests/faults/array_strap_spacing.patch (sram_array) | The strap columns placed after every eighth column instead of every fourth, so diffusions lie more than 20 um from a tie | the array's DRC |
 

@@ -164,11 +164,19 @@ bench now ends with the corner's supplies.
 
 ## 5 Planted fault
 
-With the planted output pull-up (tests/faults/dout_pullup_narrow.patch), the
-sense deck gave a rising output delay of 0.97 ns (ff_hot) to 1.91 ns
-(ss_cold), and the model read access rose to 2.33 to 5.19 ns, so
-model_read_access failed at ss_cold (faults run of the CI run of commit
-cf4e437). The margin of that catch is 0.19 ns.
+The planted fault (tests/faults/dout_pullup_narrow.patch) draws the output
+stage's series pull-up pair at a keeper's size, 0.15 um wide and 0.20 um
+long. Outside CI on commit 1984de1, `signoff sim ... model_read --corner
+ss_cold` on a patched copy gave a rising output delay of 2.177 ns against
+0.506 ns and a model read access of 5.172 ns, so model_read_access fails at
+ss_cold with a margin of 0.17 ns.
+
+The slip was first the pair at 0.15 um wide with their own lengths. It failed
+the row at ss_cold with 5.19 ns (faults run of the CI run of commit cf4e437)
+until the 30 um header and the VDDP capacitor made the read faster: on commit
+1984de1 it gave 4.867 ns, under the row. Both lengths at ten times (2.0 and
+1.3 um) slowed DOUT so far that the sense deck resolved no split in both
+polarities within its window, and the bench stopped, which is no catch.
 
 Weaker slips were tried on the block decks at ss_cold first, outside CI on a
 commit that is not recorded, and moved the model read access too little to
