@@ -193,7 +193,6 @@ recorded for it where there is one.
 | Key                    | Open                                                                                                                                                     | Best figure                                                                                                                                                   |
 |------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | march_iterations       | The march at one corner is held to 35,000 ngspice iterations and is not met                                                                              | best 60,790 at ss_cold (CI 2cda56f, march), 63,290 at ss_cold (CI cf4e437, march)                                                                             |
-| crossings_march        | The march crossings at ss_hot and sf_cold stop with "Timestep too small"                                                                                 | stopped at 785.9 ns (ss_hot) and 424.4 ns (sf_cold), while ff_cold, fs_hot and tt_cold pass (outside CI on cf4e437, make crossings)                           |
 | model_offset_threshold | The model reads X below the smallest split that its sense deck resolved in both polarities, not below the sense amplifier's 3-sigma offset at the corner | smallest resolved split 7.9 to 19.3 mV over the corners (CI a179d4d, model; sf_hot outside CI on fb84be8) against a 3-sigma offset of 28.3 mV at ff_hot (CI a179d4d, sa_offset) |
 | sram_column            | The column slice (precharge, write driver, sense amplifier and output latch) is not drawn, and its configuration, layout script and row are not written  |                                                                                                                                                               |
 | sram_replica           | The replica column is not drawn, and its configuration, layout and row are not written                                                                   |                                                                                                                                                               |
