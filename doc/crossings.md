@@ -20,23 +20,19 @@ Commit cf4e437.
 
 ## march at ss_hot (other temperature end)
 
-Commit cf4e437.
+Commit af78c78.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 |  |  |  |  |  | not measured |
-
-Not complete (signoff sim exited 1: march ss_hot temp=85.0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.85876e-07, timestep = 2.5e-22: trouble with node "xbclk.net1", tran simulation(s) aborted and 1 more; see build/crossings/march-ss_hot/spec/march/ss_hot_temp_85.0/run.log / row march, not measured: 1 of 1 runs gave no value: at ss_hot temp=85.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.85876e-07, timestep = 2.5e-22: trouble with node "xbclk.net1", tran simulation(s) aborted and 1 more; see build/crossings/march-ss_hot/spec/march/ss_hot_temp_85.0/run.log / Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, sram_power, sram_flag and 27 more; runs in build/crossings/march-ss_hot/spec).
+| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 | 1 |  | ss_hot temp=85.0 | 1 | 1 | met on the schematic |
 
 ## march at sf_cold (other temperature end)
 
-Commit cf4e437.
+Commit af78c78.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 |  |  |  |  |  | not measured |
-
-Not complete (signoff sim exited 1: march sf_cold temp=-40.0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.24428e-07, timestep = 2.5e-22: trouble with node "xbclk.net1", tran simulation(s) aborted and 1 more; see build/crossings/march-sf_cold/spec/march/sf_cold_temp_-40.0/run.log / row march, not measured: 1 of 1 runs gave no value: at sf_cold temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.24428e-07, timestep = 2.5e-22: trouble with node "xbclk.net1", tran simulation(s) aborted and 1 more; see build/crossings/march-sf_cold/spec/march/sf_cold_temp_-40.0/run.log / Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_buf_2, sg13g2_buf_1, sram_power, sram_flag and 27 more; runs in build/crossings/march-sf_cold/spec).
+| 5N march of 80 operations over all 16 words, run by the self-test logic | at least 1 | 1 |  | sf_cold temp=-40.0 | 1 | 1 | met on the schematic |
 
 ## march at fs_hot (other temperature end)
 

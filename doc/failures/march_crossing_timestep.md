@@ -38,5 +38,23 @@ The same deck restarted from the saved node voltages 0.44 ns before the stop
 (uic, the device-internal nodes started at 0 V) ran through the next 1 ns in
 180 iterations. The stop depends on the exact state, as a convergence failure
 at a steep edge would, and this restart cannot be used to try settings in
-minutes. The crossings at sf_cold and ss_hot were then started on commit
-af78c78, with the 30 um header and the VDDP capacitor (doc/crossings.md).
+minutes.
+
+## Runs on commit af78c78
+
+Commit af78c78 widens the header to 30 um and puts a 2.7 pF MIM capacitor on
+VDDP, which holds VDDP at 92.7% of VDD or more through every read
+(doc/failures/vddp_droop.md), and holds only the true node of each cell at
+the operating point (commit 56900eb). On it both crossings ran through and
+passed, outside CI with scripts/crossings.py's own runner (doc/crossings.md):
+sf_cold in 69,084 transient iterations with DONE at 822.6 ns, and ss_hot in
+62,752 with DONE at 822.9 ns. The march at ss_cold and ff_hot of CI passed
+on the same circuit (64,794 iterations at ss_cold).
+
+Both stops had fallen when an access senses and drives its outputs, which is
+when VDDP dipped to 84% of VDD or less before the capacitor. No run separated
+the two changes, so which of them carried the crossings is not known, and the
+mechanism of the stops was not found.
+
+Fix: none beyond the two changes above. crossings_march left signoff/pending
+because both crossings pass.
