@@ -52,7 +52,8 @@ sf_cold in 69,084 transient iterations with DONE at 822.6 ns, and ss_hot in
 on the same circuit (64,794 iterations at ss_cold).
 
 Both stops had fallen when an access senses and drives its outputs, which is
-when VDDP dipped to 84% of VDD or less before the capacitor. No run separated
+when VDDP dipped most before the capacitor (to 84 to 88% of VDD in the read
+deck at the CI corners). No run separated
 the two changes, so which of them carried the crossings is not known, and the
 mechanism of the stops was not found.
 
