@@ -277,8 +277,9 @@ The table lists every finding with its severity and its fix.
        bitline's 15 fF, with its own precharge device, a cell's read stack on
        RWL and its column's loads. In each read the neighbour beside the
        bitline that stays high falls.
-     - sense_margin and column_ok at every corner and both temperature ends
-       (CIRUN).
+     - sense_margin and column_ok at every corner and both temperature ends,
+       CI run of commit 3e61c98: 336.2 mV at worst (sf_hot, 85 C), against
+       395.1 mV without the neighbours.
    * - R23
      - Extracted capacitors do not follow the kit's capacitance corner.
      - serious at a 150 mV split
@@ -295,7 +296,8 @@ The table lists every finding with its severity and its fix.
        to the next, as a share of VDD, and the project row vddp_droop holds
        it at 0.90 or more. The dip's cause is in doc/failures/vddp_droop.md.
      - vddp_droop on the read deck at every corner and both temperature
-       ends; power_ready, wake_up and pd_leakage (CIRUN).
+       ends, 0.927 at worst (ss_cold, 85 C), with power_ready 3.67 ns,
+       wake_up 14.30 ns and pd_leakage 0.646 uA, CI run of commit 3e61c98.
    * - R25
      - The sa_offset bench loads the sense amplifier with plain C and R,
        runs it from an ideal supply and prints a clipped value at the end of
@@ -306,7 +308,8 @@ The table lists every finding with its severity and its fix.
        header, discharge device and capacitor of sram_power, and a search
        that ends at either end of its range, or a step with VDDP below 90%
        of VDD at SAE, prints no offset.
-     - sa_offset at every corner (CIRUN); tests/test_sa_offset.py runs the
+     - sa_offset at every corner, CI run of commit 3e61c98 (one sigma 6.61
+       to 11.03 mV); tests/test_sa_offset.py runs the
        bench at tt and a copy with a 200 mV source in series with one
        input, which must print no offset.
    * - R26
@@ -344,9 +347,14 @@ The table lists every finding with its severity and its fix.
      - The CPU budget was set on an 8-core machine, while a machine of this
        kind may have 2 to 4 cores.
      - blocker
-     - Not built yet. The cuts come before the periphery is drawn.
-     - The budget table of the README gives the total and what it implies
-       on 4 cores (CI run of commit a179d4d); no cut is made yet.
+     - Partly built. A bench that starts from an operating point holds only
+       each cell's true node, and the column bench's neighbours are single
+       bitlines. The ceiling of 370 CPU-minutes and 55 minutes on 8 cores is
+       not met, because the march alone takes 327 CPU-minutes and up to 71
+       minutes a corner on this machine.
+     - The budget table of the README, with the cuts and their savings, CI
+       run of commit 3e61c98: 704.0 CPU-minutes with the planted faults, 93
+       minutes on 8 cores, at least 176 minutes on 4 cores.
    * - R29
      - A replica load cell drawn from the bitcell would join all 32
        wordlines by abutment, and a row slice's VDDP wells and rails would

@@ -5,8 +5,9 @@ power-management chip, built at transistor level from the sg13_lv devices of
 IHP SG13G2 for 1.08 to 1.32 V and -40 to 85 C. Every word is one row of 16
 differential-read 10T cells, and every column has its own precharge, write
 driver, latch sense amplifier and output latch, timed by a replica column.
-The periphery runs from VDDP behind an on-macro PMOS header, which is off in
-power-down while the array keeps its data on VDDA. A MATS+ self-test, the
+The periphery runs from VDDP behind an on-macro PMOS header with a MIM
+decoupling capacitor, which is off in power-down while the array keeps its
+data on VDDA. A MATS+ self-test, the
 only logic of the macro, runs while TEST is high. The bitcell array is drawn
 in Magic and simulated from its extracted netlist, and the periphery and the
 replica column are schematics. A real-number SystemVerilog model takes its
@@ -42,44 +43,43 @@ timing from block simulations at each corner. The datasheet is
 ## 1 Results
 
 The table below gives the worst figure of each row over its corners,
-temperatures and samples, from `signoff run` in the CI run of commit a179d4d
-(a fresh clone with an empty HOME). That run failed because its model benches
-stopped at sf_hot on a measure that commit fb84be8 mends
-(doc/failures/model_replica_glitch.md), so the model rows take sf_hot from
-`signoff sim` outside CI on fb84be8. Every other figure equals that of the CI
-run of commit cf4e437, and the array's configuration ended SIGNOFF PASS. The
-whole-macro rows simulate the extracted array with the periphery and replica
-as schematics, and the cell, column and power rows schematics with the
-array's extracted loads (doc/model.md and doc/self_test.md describe the rest).
+temperatures and samples, from `signoff run` in the CI run of commit 3e61c98
+(a fresh clone with an empty HOME), in which both configurations ended
+SIGNOFF PASS. The whole-macro rows simulate the extracted array with the
+periphery and replica as schematics, and the cell, column and power rows
+schematics with the array's extracted loads (doc/model.md and
+doc/self_test.md describe the rest).
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, clock to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array | CI run of commit a179d4d, read |
-| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI run of commit a179d4d, hold_snm |
-| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI run of commit a179d4d, write_margin |
-| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array | CI run of commit a179d4d, wakeup |
-| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array | CI run of commit a179d4d, leakage |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array | CI run of commit a179d4d, current |
-| March of 80 operations | passes | passes at every corner | every corner | extracted array | CI run of commit a179d4d, march |
-| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI run of commit a179d4d, pattern |
-| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI run of commit a179d4d, pattern |
-| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples | CI run of commit a179d4d, column |
-| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI run of commit a179d4d, column |
-| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI run of commit a179d4d, write |
-| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI run of commit a179d4d, retention_snm |
-| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic | CI run of commit a179d4d, power |
-| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI run of commit a179d4d, array_split |
-| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples | CI run of commit a179d4d, sa_offset |
-| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI run of commit a179d4d, retention |
-| Model read access against the extracted array | within 15% | 5.83% | ss_cold | model and extracted array | CI run of commit a179d4d, model; sf_hot (5.79%) outside CI on fb84be8 |
-| Model read access (project row) | at most 5 ns | 3.98 ns | ss_cold | model | CI run of commit a179d4d, model_read; sf_hot (2.93 ns) outside CI on fb84be8 |
-| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI run of commit a179d4d, bist_sim |
-| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI run of commit a179d4d, bist_sim |
-| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI run of commit a179d4d, bist_flow |
-| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI run of commit a179d4d, bist_flow |
-| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI run of commit a179d4d, bist_flow |
+| Read access, clock to last DOUT bit | at most 5 ns | 3.82 ns | ss_cold, -40 C | extracted array | CI run of commit 3e61c98, read |
+| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI run of commit 3e61c98, hold_snm |
+| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI run of commit 3e61c98, write_margin |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.30 ns | ss_cold, -40 C | extracted array | CI run of commit 3e61c98, wakeup |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.646 uA | ff_hot | extracted array | CI run of commit 3e61c98, leakage |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 127.7 uA | tt | extracted array | CI run of commit 3e61c98, current |
+| March of 80 operations | passes | passes at every corner | every corner | extracted array | CI run of commit 3e61c98, march |
+| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI run of commit 3e61c98, pattern |
+| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI run of commit 3e61c98, pattern |
+| Sense margin, split at SAE minus own offset, neighbours falling | at least 0 mV | 336.2 mV | sf_hot, 85 C | schematic, 30 samples | CI run of commit 3e61c98, column |
+| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI run of commit 3e61c98, column |
+| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI run of commit 3e61c98, write |
+| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI run of commit 3e61c98, retention_snm |
+| Ready after PD falls | at most 6 ns | 3.67 ns | ss_cold, 85 C | schematic | CI run of commit 3e61c98, power |
+| VDDP lowest over a read cycle, share of VDD (project row) | at least 0.90 | 0.927 | ss_cold, 85 C | extracted array | CI run of commit 3e61c98, read |
+| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI run of commit 3e61c98, array_split |
+| Sense amplifier offset, one sigma (stretch) | reported | 11.03 mV | ff_hot (6.61 to 11.03 over the corners) | schematic, amplifier on VDDP, 30 samples | CI run of commit 3e61c98, sa_offset |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI run of commit 3e61c98, retention |
+| Model read access against the extracted array | within 15% | 6.24% | ss_cold | model and extracted array | CI run of commit 3e61c98, model |
+| Model read access (project row) | at most 5 ns | 3.58 ns | ss_cold | model | CI run of commit 3e61c98, model_read |
+| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI run of commit 3e61c98, bist_sim |
+| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI run of commit 3e61c98, bist_sim |
+| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI run of commit 3e61c98, bist_flow |
+| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI run of commit 3e61c98, bist_flow |
+| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI run of commit 3e61c98, bist_flow |
 
-The array's configuration passed DRC and LVS in the same run. The notes on
+The array's configuration passed DRC and LVS in the same run, and the four
+planted faults of the macro and the array's one were caught. The notes on
 these rows and the records of earlier runs are in doc/ci_history.md, and the
 items still open are listed in signoff/pending, which CI prints.
 
@@ -106,10 +106,7 @@ datasheet. The make targets are listed below.
 | `make crossings` | The corner crossings outside CI, recorded in doc/crossings.md |
 | `make sweeps` | Read access over supply and temperature and leakage over temperature, outside CI, recorded in doc/sweep_read.csv and doc/sweep_leakage.csv |
 | `make pin-timing` | Setup and hold of the input pins at four corners, outside CI, recorded in doc/pin_timing.csv |
-| `make curves` | The datasheet's curves from the sweep records and from build/signoff/sram16x16 |
-
-The plots (scripts/plot_read.py and `make curves`) need matplotlib
-(`python3 -m pip install matplotlib`), which CI does not use.
+| `make curves` | The datasheet's curves from the sweep records and from build/signoff/sram16x16, with matplotlib, which CI does not use |
 
 ## 3 Sign-off
 
@@ -140,47 +137,50 @@ project, each of which must turn a passing row into a failing one.
 
 The table below is made by `python3 scripts/budget.py
 build/signoff/sram16x16 build/signoff/sram_array` from the CI run of commit
-a179d4d (8 cores), with the planted faults' runs in rows of their own. A
+3e61c98 (8 cores), with the planted faults' runs in rows of their own. A
 run's CPU time is the wall time of its single-threaded ngspice run or
-command, so it grows when the machine is loaded. The model row lacks the
-supply deck's iterations, whose log that run overwrote (mended in 5e03b02).
+command, so it grows when the machine is loaded.
 
 | Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |
 |---|---|---|---|---|---|
-| sram16x16 | bist_flow | 1 | not printed | 14.3 | 14.3 |
+| sram16x16 | bist_flow | 1 | not printed | 13.6 | 13.6 |
 | sram16x16 | bist_sim | 1 | not printed | 0.1 | 0.1 |
-| sram16x16 | column | 300 | not printed | 105.2 | 0.5 |
-| sram16x16 | current | 1 | 7,403 | 7.1 | 7.1 |
-| sram16x16 | hold_snm | 300 | not printed | 13.5 | 0.1 |
-| sram16x16 | leakage | 1 | 1,560 | 2.8 | 2.8 |
-| sram16x16 | march | 5 | 336,357 | 316.8 | 70.4 |
-| sram16x16 | model | 5 | 35,345 | 33.6 | 8.4 |
-| sram16x16 | model_read | 5 | 21,528 | 10.1 | 2.2 |
-| sram16x16 | pattern | 5 | 37,837 | 36.4 | 8.1 |
-| sram16x16 | power | 10 | 13,754 | 0.3 | 0.0 |
-| sram16x16 | read | 10 | 33,895 | 38.4 | 4.4 |
-| sram16x16 | retention | 4 | 6,955 | 12.5 | 3.4 |
-| sram16x16 | retention_snm | 300 | not printed | 4.9 | 0.0 |
-| sram16x16 | sa_offset | 150 | not printed | 10.5 | 0.1 |
-| sram16x16 | wakeup | 10 | 15,643 | 27.6 | 3.5 |
-| sram16x16 | write | 10 | not printed | 0.6 | 0.1 |
-| sram16x16 | write_margin | 300 | not printed | 12.6 | 0.1 |
+| sram16x16 | column | 300 | not printed | 113.0 | 0.5 |
+| sram16x16 | current | 1 | 7,470 | 7.6 | 7.6 |
+| sram16x16 | hold_snm | 300 | not printed | 13.8 | 0.1 |
+| sram16x16 | leakage | 1 | 1,545 | 2.4 | 2.4 |
+| sram16x16 | march | 5 | 342,007 | 327.4 | 71.1 |
+| sram16x16 | model | 5 | 49,872 | 39.7 | 8.6 |
+| sram16x16 | model_read | 5 | 23,111 | 9.0 | 2.0 |
+| sram16x16 | pattern | 5 | 38,551 | 38.4 | 8.4 |
+| sram16x16 | power | 10 | 13,865 | 0.2 | 0.0 |
+| sram16x16 | read | 10 | 34,824 | 47.6 | 5.6 |
+| sram16x16 | retention | 4 | 7,055 | 10.2 | 3.1 |
+| sram16x16 | retention_snm | 300 | not printed | 4.7 | 0.0 |
+| sram16x16 | sa_offset | 150 | not printed | 11.0 | 0.1 |
+| sram16x16 | wakeup | 10 | 16,099 | 27.8 | 3.4 |
+| sram16x16 | write | 10 | not printed | 0.4 | 0.0 |
+| sram16x16 | write_margin | 300 | not printed | 13.1 | 0.1 |
 | sram16x16 | fault bist_descending_order | 1 | not printed | 0.1 | 0.1 |
-| sram16x16 | fault dout_pullup_narrow | 5 | 21,725 | 9.1 | 2.0 |
-| sram16x16 | fault header_narrow | 10 | 14,137 | 0.3 | 0.0 |
-| sram16x16 | fault write_driver_data_swapped | 10 | not printed | 0.5 | 0.1 |
-| sram_array | array_split | 10 | 8,301 | 10.3 | 1.5 |
-| sram_array | fault array_strap_spacing | 1 | not printed | 0.4 | 0.4 |
-| all | all | 1455 | | 667.8 | |
+| sram16x16 | fault dout_pullup_narrow | 5 | 23,347 | 10.5 | 2.2 |
+| sram16x16 | fault header_narrow | 10 | 14,388 | 0.2 | 0.0 |
+| sram16x16 | fault write_driver_data_swapped | 10 | not printed | 0.4 | 0.1 |
+| sram_array | array_split | 10 | 8,301 | 12.2 | 1.8 |
+| sram_array | fault array_strap_spacing | 1 | not printed | 0.5 | 0.5 |
+| all | all | 1455 | | 704.0 | |
 
-The run took 87 minutes (5,237 s) on 8 cores, and its 666.1 CPU-minutes
-take at least 167 minutes (666.1 / 4) on 4 cores, over the plan's 60 minutes
-on 8 cores and CI's 120. Every deck shared with the CI run of commit cf4e437
-took the same iterations and about 1.5 times its CPU time (the march 336,357
-in 316.8 CPU-minutes against 200.4), so the machine set most of it. The
-model's supply deck adds about 14.5 CPU-minutes (doc/model.md, section 3).
-The march sets the wall time, and its 35,000 iterations at one corner are
-not met (signoff/pending). Earlier runs are in doc/ci_history.md.
+The run took 93 minutes (5,557 s) on 8 cores, and its 704.0 CPU-minutes take
+at least 176 minutes on 4 cores, against the plan's 370 CPU-minutes and 55
+minutes on 8 cores and CI's 120 minutes. Neither bound is met. The march sets
+the wall time: its runs start 12 minutes in, behind the locked rows listed
+before it, and take up to 71.1 minutes, and its 35,000 iterations at one
+corner are not met (signoff/pending). The cuts made so far are below, and
+the budget's history is in doc/ci_history.md.
+
+| Cut | Measured saving |
+|---|---|
+| A bench that starts from an operating point holds only each cell's true node (doc/failures/held_node_operating_point.md) | 23 s of a 75 s run of the wake-up deck's operating point at tt, outside CI, with every figure the same; in CI retention took 10.2 CPU-minutes against 12.5 |
+| The column bench's neighbours are one bitline each with a cell's read stack, not whole columns | 23.0 s a run against 26.9 s at tt outside CI, about 19 CPU-minutes over 300 runs; the neighbours still add about 8 CPU-minutes |
 
 ## 5 Documents
 
@@ -192,7 +192,7 @@ are described in the documents below, beside the datasheet.
 | [doc/model.md](doc/model.md) | The real-number model, its equations and block decks, its figures at each corner and its planted fault |
 | [doc/self_test.md](doc/self_test.md) | The self-test logic, its converter to SPICE, its Icarus testbenches and the OpenROAD flow with its figures |
 | [doc/layout.md](doc/layout.md) | The drawn bitcell array, its dimensions and its figures |
-| [doc/ci_history.md](doc/ci_history.md) | Notes on the rows of the CI run of commit a179d4d, earlier CI runs, the budget's history and the changes tried and taken out |
+| [doc/ci_history.md](doc/ci_history.md) | Notes on the rows of the CI run of commit 3e61c98, earlier CI runs, the budget's history and the changes tried and taken out |
 | [doc/crossings.md](doc/crossings.md) | The corner crossings outside CI |
 | [doc/bitcell.md](doc/bitcell.md) | The bitcell's sizing and leakage |
 | [doc/design_review.rst](doc/design_review.rst) | The design review record |

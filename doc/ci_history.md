@@ -10,7 +10,9 @@ and ff_hot.
 
 | Run | Wall time | CPU-minutes of the sign-off runs | March iterations | Record |
 |---|---|---|---|---|
-| CI run of commit a179d4d | 87 minutes (5,237 s), failed | 666.1 with the planted faults | 63,290, 63,631, 64,682, 71,774, 72,980 | README.md at the commit that records it |
+| CI run of commit 3e61c98 | 93 minutes (5,557 s) | 704.0 with the planted faults | 64,794, 64,526, 66,036, 72,071, 74,580 | README.md at the commit that records it |
+| Landing run of commit 1490ac2 | 84 minutes (5,019 s), passed | not kept | not kept | none beyond its wall time |
+| CI run of commit a179d4d | 87 minutes (5,237 s), failed | 666.1 with the planted faults | 63,290, 63,631, 64,682, 71,774, 72,980 | README.md at commit ead357c |
 | CI run of commit cf4e437 | 54 minutes (3,250 s) | 407.1 | 63,290, 63,631, 64,682, 71,774, 72,980 | README.md at commit ffd17ea |
 | CI run of commit 75ae702 | about 67 minutes, failed | not recorded | not recorded | doc/failures/ci_over_an_hour.md |
 | CI run of commit f41d3ce | 52 minutes (3,094 s) | 383.3 | 63,290, 63,631, 64,682, 71,774, 72,980 | README.md at commit a23ee9b |
@@ -20,7 +22,32 @@ and ff_hot.
 Where the record is README.md, the run's whole budget table, made by
 scripts/budget.py, is in README.md at the commit named.
 
-## 2 CI run of commit a179d4d
+## 2 CI run of commit 3e61c98
+
+This run carried the neighbour bitlines in the column bench (R22), the 30 um
+header with the VDDP capacitor and the vddp_droop row (R24), the offset bench
+on VDDP with kit resistors and capacitors (R25), the planted output fault at
+a keeper's size and the operating points with only each cell's true node
+held. Both configurations ended SIGNOFF PASS, and the five planted faults
+were caught. The header made the read at ss_cold and -40 C 0.40 ns faster
+(3.82 ns), ready 0.54 ns faster (3.67 ns) and the leakage at ff_hot 86 nA
+higher (0.646 uA). The neighbours, with the lumped sense amplifier tails
+corrected to the 0.6 um tail, took 59 mV from the sense margin's worst corner
+(336.2 mV at sf_hot, 85 C). The header_narrow fault gave ready times of 12.2
+to 27.1 ns at the other eight points and none at ss_cold, where VDDP did not
+reach the detector within the run.
+
+The run took 93 minutes and 704.0 CPU-minutes, 38 more than the run of
+commit a179d4d. The march took 342,007 iterations in 327.4 CPU-minutes
+against 336,357 in 316.8, and its runs started 12.3 minutes in and took up to
+71.1 minutes. The column bench took 113.0 CPU-minutes against 105.2 with its
+neighbours, the read 47.6 against 38.4 for 3% more iterations, and the model
+39.7 against 33.6. Retention took 10.2 against 12.5 and leakage 2.4 against
+2.8 with the cheaper operating point, while wake-up stayed at 27.8 against
+27.6. The landing run of commit 1490ac2 passed in 5,019 s; its logs were not
+kept on this machine.
+
+## 3 CI run of commit a179d4d
 
 This run carried the model bench with the corner's supplies after every deck
 (R20), the supply deck (R21) and the sense deck on the extracted array with
@@ -52,7 +79,7 @@ while outside simulations shared the machine, was stopped at 46 minutes with
 the march still running; its supply deck took 3.05 to 3.43 CPU-minutes a
 corner and led to the shorter deck of commit a179d4d.
 
-## 3 CI run of commit cf4e437
+## 4 CI run of commit cf4e437
 
 Every figure of the transistor rows is the one of the CI run of commit
 f41d3ce, to the digits printed, although the read, pattern, wake-up, current
@@ -104,7 +131,7 @@ the plan and over the specification's aim of 30 minutes and 250 CPU-minutes.
 The model, model_read, bist_sim and bist_flow benches added 28 CPU-minutes to
 the run of commit f41d3ce.
 
-## 4 Changes against the CI run of commit 75ae702
+## 5 Changes against the CI run of commit 75ae702
 
 The first CI run with the model and the self-test flow, of commit 75ae702,
 took about 67 minutes and failed (doc/failures/ci_over_an_hour.md,
@@ -117,14 +144,14 @@ The changes below were made for the run of commit cf4e437.
 | The read, pattern, wake-up, current and retention decks end at the clock edge after their last access, 0.2 ns after its strobe, instead of one idle cycle later | iterations 11.5% fewer in read, 20.7% in wakeup, 5.5% in pattern, 8.0% in current and 19.1% in retention; every figure of these rows as in the run of commit f41d3ce |
 | Nothing else runs on the machine during CI | with the two changes above, the march took 37.8 to 43.5 minutes a corner instead of 44 to 50 |
 
-## 5 CI run of commit f41d3ce
+## 6 CI run of commit f41d3ce
 
 In one of the 300 column runs of the CI run of commit f41d3ce (ss_cold,
 -40 C, sample 24) one operating point converged only through ngspice's
 transient fallback, which signoff notes. That run's figures (margin
 571.1 mV, column_ok 1) lie among the others.
 
-## 6 Changes against the CI run of commit 3cdaa03
+## 7 Changes against the CI run of commit 3cdaa03
 
 Against the CI run of commit 3cdaa03 (69 minutes, 537 CPU-minutes), two
 changes were made to the circuit for the run of commit f41d3ce, each judged
@@ -156,7 +183,7 @@ doc/failures/:
   (doc/failures/loose_tolerance.md). None cut the iterations without stopping
   a run.
 
-## 7 Changes against the CI run of commit 2cda56f
+## 8 Changes against the CI run of commit 2cda56f
 
 Against the CI run of commit 2cda56f (71 minutes, 4,269 s), the changes below
 were made for the run of commit 3cdaa03, each judged by its figures at every
@@ -182,7 +209,7 @@ buffer the march had passed, and with a larger step or looser truncation it
 stopped (doc/failures/loose_tolerance.md). Gear integration at reltol = 1e-3
 stays in every whole-macro deck.
 
-## 8 Cost of the march
+## 9 Cost of the march
 
 Every whole-macro testbench prints ngspice's transient iteration count
 (`Transient iterations`) in its run log. The march deck of commit f41d3ce
@@ -199,7 +226,7 @@ step, each active cycle took about 120 time points: about 20 at each clock
 edge and 70 in the 4.5 ns of the access, and only a few in the idle rest of
 the cycle.
 
-## 9 CI run of commit de7d1bb
+## 10 CI run of commit de7d1bb
 
 Figure 1 shows a read of word 0 at tt and -40 C, made by
 `python3 scripts/plot_read.py build/signoff/sram16x16/spec/read/tt_temp_-40 doc/read_tt.png`

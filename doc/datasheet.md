@@ -52,7 +52,7 @@ The macro has the ports below.
 
 ## 3 Timing
 
-The timing below comes from `signoff run` in the CI run of commit a179d4d,
+The timing below comes from `signoff run` in the CI run of commit 3e61c98,
 except setup and hold, which were found outside CI by `make pin-timing` on
 commit 75ae702. Each holds at every corner of the configuration (tt, ss_cold,
 ff_hot, sf_hot and fs_cold) at -40 and 85 C, and the worst is given with its
@@ -61,19 +61,20 @@ loaded by a kit buf_1 and 10 fF of wire.
 
 | Parameter                                                | Value     | Worst at       | Source          | Run                                      |
 |----------------------------------------------------------|-----------|----------------|-----------------|------------------------------------------|
-| Minimum cycle                                            | 10 ns     | every corner   | extracted array | CI a179d4d, read, pattern, march, wakeup |
-| Read access, CLK to last DOUT bit                        | 4.22 ns   | ss_cold, -40 C | extracted array | CI a179d4d, read                         |
-| t_PDCLK, PD falling to the first CLK edge with EN high   | 10.5 ns   | every corner   | extracted array | CI a179d4d, wakeup                       |
+| Minimum cycle                                            | 10 ns     | every corner   | extracted array | CI 3e61c98, read, pattern, march, wakeup |
+| Read access, CLK to last DOUT bit                        | 3.82 ns   | ss_cold, -40 C | extracted array | CI 3e61c98, read                         |
+| t_PDCLK, PD falling to the first CLK edge with EN high   | 10.5 ns   | every corner   | extracted array | CI 3e61c98, wakeup                       |
 | t_CLKPD, last access's CLK edge to PD rising             | 10 ns     | ss_cold, -40 C | extracted array | outside CI, make crossings (pd_write)    |
-| Wake-up, PD falling to the first correct read            | 14.62 ns  | ss_cold, -40 C | extracted array | CI a179d4d, wakeup                       |
-| Ready after PD falls (internal)                          | 4.21 ns   | ss_cold, 85 C  | schematic       | CI a179d4d, power                        |
-| Write time, WWL to the cell node at half VDDA (internal) | 0.62 ns   | ss_cold, -40 C | schematic       | CI a179d4d, write                        |
+| Wake-up, PD falling to the first correct read            | 14.30 ns  | ss_cold, -40 C | extracted array | CI 3e61c98, wakeup                       |
+| Ready after PD falls (internal)                          | 3.67 ns   | ss_cold, 85 C  | schematic       | CI 3e61c98, power                        |
+| Write time, WWL to the cell node at half VDDA (internal) | 0.62 ns   | ss_cold, -40 C | schematic       | CI 3e61c98, write                        |
 | Setup of EN, WE, ADDR and DIN to CLK                     | 0.005 ns  | ff_hot, 85 C   | schematic       | outside CI on 75ae702, make pin-timing   |
 | Hold of EN, WE, ADDR and DIN after CLK                   | 0.252 ns  | ss_cold, -40 C | schematic       | outside CI on 75ae702, make pin-timing   |
 
 Setup and hold were found outside CI by `make pin-timing`
 (scripts/pin_timing.py, recorded in doc/pin_timing.csv) on commit 75ae702,
-whose circuit is that of the CI run. Each is a bisection of nine steps of the
+whose periphery had the 10 um header and no VDDP capacitor. They have not
+been run on the circuit of commit af78c78 or later. Each is a bisection of nine steps of the
 data edge against the CLK edge, both at half supply on the pins, through the
 kit buffers that drive the pins in every testbench, the self-test port
 multiplexer with TEST low and the control block's input registers. A
@@ -123,40 +124,37 @@ read was not simulated.
 
 The table below gives the worst figure of every row of the specification and
 of the project over its corners, temperatures and mismatch samples, from
-`signoff run` in the CI run of commit a179d4d, whose figures equal those of
-the CI run of commit cf4e437 to the digits printed, but for the model rows. A
-mismatch row is held to its mean minus 3 sigma over 30 samples with fixed
-seeds. That run failed: its model benches stopped at sf_hot on a measure of
-the replica deck, so the model rows were not measured there, and the model
-rows below take sf_hot from `signoff sim` outside CI on commit fb84be8, which
-mends the measure.
+`signoff run` in the CI run of commit 3e61c98, in which both configurations
+ended SIGNOFF PASS. A mismatch row is held to its mean minus 3 sigma over 30
+samples with fixed seeds.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, CLK to last DOUT bit | at most 5 ns | 4.22 ns | ss_cold, -40 C | extracted array | CI a179d4d, read |
-| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI a179d4d, hold_snm |
-| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI a179d4d, write_margin |
-| Wake-up, PD falling to first correct read | at most 20 ns | 14.62 ns | ss_cold, -40 C | extracted array | CI a179d4d, wakeup |
-| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.560 uA | ff_hot | extracted array | CI a179d4d, leakage |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 125.7 uA | tt | extracted array | CI a179d4d, current |
-| March of 80 operations | passes | passes | every corner | extracted array | CI a179d4d, march |
-| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI a179d4d, pattern |
-| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI a179d4d, pattern |
-| Sense margin, split at SAE minus own offset | at least 0 mV | 395.1 mV | sf_hot, 85 C | schematic, 30 samples | CI a179d4d, column |
-| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI a179d4d, column |
-| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI a179d4d, write |
-| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI a179d4d, retention_snm |
-| Ready after PD falls | at most 6 ns | 4.21 ns | ss_cold, 85 C | schematic | CI a179d4d, power |
-| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI a179d4d, array_split |
-| Sense amplifier offset, one sigma (stretch) | reported | 9.43 mV | ff_hot (5.81 to 9.43 over the corners) | schematic, 30 samples | CI a179d4d, sa_offset |
-| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI a179d4d, retention |
-| Model read access against the extracted array | within 15% | 5.83% | ss_cold | model and extracted array | CI a179d4d, model; sf_hot (5.79%) outside CI on fb84be8 |
-| Model read access | at most 5 ns | 3.98 ns | ss_cold | model | CI a179d4d, model_read; sf_hot (2.93 ns) outside CI on fb84be8 |
-| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI a179d4d, bist_sim |
-| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI a179d4d, bist_sim |
-| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI a179d4d, bist_flow |
-| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI a179d4d, bist_flow |
-| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI a179d4d, bist_flow |
+| Read access, CLK to last DOUT bit | at most 5 ns | 3.82 ns | ss_cold, -40 C | extracted array | CI 3e61c98, read |
+| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI 3e61c98, hold_snm |
+| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI 3e61c98, write_margin |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.30 ns | ss_cold, -40 C | extracted array | CI 3e61c98, wakeup |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.646 uA | ff_hot | extracted array | CI 3e61c98, leakage |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 127.7 uA | tt | extracted array | CI 3e61c98, current |
+| March of 80 operations | passes | passes | every corner | extracted array | CI 3e61c98, march |
+| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI 3e61c98, pattern |
+| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI 3e61c98, pattern |
+| Sense margin, split at SAE minus own offset, neighbours falling | at least 0 mV | 336.2 mV | sf_hot, 85 C | schematic, 30 samples | CI 3e61c98, column |
+| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI 3e61c98, column |
+| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI 3e61c98, write |
+| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI 3e61c98, retention_snm |
+| Ready after PD falls | at most 6 ns | 3.67 ns | ss_cold, 85 C | schematic | CI 3e61c98, power |
+| VDDP lowest over a read cycle, share of VDD (project row) | at least 0.90 | 0.927 | ss_cold, 85 C | extracted array | CI 3e61c98, read |
+| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI 3e61c98, array_split |
+| Sense amplifier offset, one sigma (stretch) | reported | 11.03 mV | ff_hot (6.61 to 11.03 over the corners) | schematic, amplifier on VDDP, 30 samples | CI 3e61c98, sa_offset |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI 3e61c98, retention |
+| Model read access against the extracted array | within 15% | 6.24% | ss_cold | model and extracted array | CI 3e61c98, model |
+| Model read access | at most 5 ns | 3.58 ns | ss_cold | model | CI 3e61c98, model_read |
+| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI 3e61c98, bist_sim |
+| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI 3e61c98, bist_sim |
+| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI 3e61c98, bist_flow |
+| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI 3e61c98, bist_flow |
+| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI 3e61c98, bist_flow |
 
 The array's own configuration (signoff/sram_array.toml) passed DRC and LVS in
 the same run, its bitline split row is met at every corner, and it ended
@@ -170,11 +168,11 @@ of the same corner, from the model bench of the same run.
 
 | Corner          | Model    | Transistors | Error | Run                  |
 |-----------------|----------|-------------|-------|----------------------|
-| tt, 25 C        | 2.375 ns | 2.496 ns    | 4.86% | CI a179d4d, model    |
-| ss_cold, -40 C  | 3.977 ns | 4.223 ns    | 5.83% | CI a179d4d, model    |
-| ff_hot, 85 C    | 1.647 ns | 1.689 ns    | 2.48% | CI a179d4d, model    |
-| sf_hot, 85 C    | 2.931 ns | 3.111 ns    | 5.79% | outside CI, fb84be8  |
-| fs_cold, -40 C  | 3.117 ns | 3.271 ns    | 4.72% | CI a179d4d, model    |
+| tt, 25 C        | 2.149 ns | 2.263 ns    | 5.04% | CI 3e61c98, model    |
+| ss_cold, -40 C  | 3.582 ns | 3.820 ns    | 6.24% | CI 3e61c98, model    |
+| ff_hot, 85 C    | 1.504 ns | 1.566 ns    | 3.96% | CI 3e61c98, model    |
+| sf_hot, 85 C    | 2.676 ns | 2.828 ns    | 5.37% | CI 3e61c98, model    |
+| fs_cold, -40 C  | 2.787 ns | 2.964 ns    | 5.98% | CI 3e61c98, model    |
 
 Figures 1 and 2 show every mismatch sample of the hold SNM and write margin
 rows at each corner and temperature, with the limit of the row. They are made
@@ -192,10 +190,11 @@ recorded for it where there is one.
 
 | Key                    | Open                                                                                                                                                     | Best figure                                                                                                                                                   |
 |------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| march_iterations       | The march at one corner is held to 35,000 ngspice iterations and is not met                                                                              | best 60,790 at ss_cold (CI 2cda56f, march), 63,290 at ss_cold (CI cf4e437, march)                                                                             |
-| model_offset_threshold | The model reads X below the smallest split that its sense deck resolved in both polarities, not below the sense amplifier's 3-sigma offset at the corner | smallest resolved split 7.9 to 19.3 mV over the corners (CI a179d4d, model; sf_hot outside CI on fb84be8) against a 3-sigma offset of 28.3 mV at ff_hot (CI a179d4d, sa_offset) |
+| march_iterations       | The march at one corner is held to 35,000 ngspice iterations and is not met | best 60,790 at ss_cold (CI 2cda56f, march), 64,526 at sf_hot to 74,580 at ff_hot (CI 3e61c98, march) |
+| model_offset_threshold | The model reads X below the smallest split that its sense deck resolved in both polarities, not below the sense amplifier's 3-sigma offset at the corner | smallest resolved split 4.7 to 14.4 mV over the corners (CI 3e61c98, model) against a 3-sigma offset of 34.1 mV at ff_hot (CI 3e61c98, sa_offset) |
 | sram_column            | The column slice (precharge, write driver, sense amplifier and output latch) is not drawn, and its configuration, layout script and row are not written  |                                                                                                                                                               |
 | sram_replica           | The replica column is not drawn, and its configuration, layout and row are not written                                                                   |                                                                                                                                                               |
+| column_bench_supply    | The column bench runs its column from an ideal VDDP source and forces the offset search's split through plain resistors, so the sense margin row is not taken behind the header | |
 
 ## 5 Power and leakage
 
@@ -205,8 +204,8 @@ from the start and adds the VDD and VDDA currents, averaged from 50 to 99 ns.
 
 | Figure                                               | Value            | Where                | Source          | Run                                   |
 |------------------------------------------------------|------------------|----------------------|-----------------|---------------------------------------|
-| Supply current, 50 MHz, reads and writes alternating | 125.7 uA         | tt                   | extracted array | CI a179d4d, current                   |
-| Power-down leakage, mixed columns                    | 0.560 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI a179d4d, leakage                   |
+| Supply current, 50 MHz, reads and writes alternating | 127.7 uA         | tt                   | extracted array | CI 3e61c98, current                   |
+| Power-down leakage, mixed columns                    | 0.646 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI 3e61c98, leakage                   |
 | Power-down leakage, all zeros or all ones            | 0.528 uA         | ff_hot, 1.32 V, 85 C | extracted array | outside CI on a23ee9b, make crossings |
 | Power-down leakage, four ones in every column        | 0.552 uA         | ff_hot, 1.32 V, 85 C | extracted array | outside CI on a23ee9b, make crossings |
 | VDDP in power-down                                   | 0.18 mV          | ff_hot, 1.32 V, 85 C | extracted array | outside CI on 464cfda, make sweeps    |
@@ -231,9 +230,11 @@ leakage --corner ff_hot --at vdd=1.32 --at vdda=1.32 --at temp=T`.
 | Power-down leakage (uA) | 0.0228 | 0.0440 | 0.0826 | 0.2089 | 0.5597 |
 
 The leakage rises about 24 times from -40 to 85 C, and 2.7 times over the
-last 30 C. The point at 85 C agrees with the CI figure of section 4
-(0.560 uA). Its run log gives 190.3 nA from VDD and 369.4 nA from VDDA, with
-the bitlines settled at 55.3 mV.
+last 30 C. The point at 85 C agreed with the CI figure of its own circuit
+(0.560 uA, 190.3 nA from VDD and 369.4 nA from VDDA). The 30 um header of
+commit af78c78 raised the VDD share, and the CI run of commit 3e61c98 gives
+0.646 uA at 85 C, 276.6 nA from VDD and 369.4 nA from VDDA, with the
+bitlines settled at 55.3 mV. The sweep has not been run again.
 
 ![Power-down leakage over temperature](leakage_temp.png)
 
@@ -241,7 +242,10 @@ the bitlines settled at 55.3 mV.
 
 The read access over supply and temperature is given below and in figure 4.
 It was run outside CI by `make sweeps` (scripts/sweep.py) on commit 464cfda,
-and is recorded in doc/sweep_read.csv. Each point is `signoff sim
+and is recorded in doc/sweep_read.csv. The sweep predates the 30 um header
+and the VDDP capacitor of commit af78c78, which made the read at ss_cold and
+-40 C 0.40 ns faster in CI (3.82 ns against 4.22 ns), and it has not been run
+again since. Each point is `signoff sim
 signoff/sram16x16.toml read --corner C --at vdd=V --at vdda=V --at temp=T`,
 so VDD and VDDA move together, and scripts/sweep.py checks that every run
 deck sets both. The typical process is swept over the whole supply range, and
@@ -260,7 +264,7 @@ The supply sets the access time. At the typical process it grows from
 about 2.0 ns at 1.32 V to about 3.2 ns at 1.08 V, while temperature moves it
 by at most 0.12 ns at any supply. At 1.08 V the access is slightly faster
 hot than cold, and at 1.32 V slightly slower. The ss_cold point at -40 C
-matches the worst read of the CI run in section 4 (4.22 ns). The ff_hot
+matched the worst read of the CI run of that circuit (4.22 ns). The ff_hot
 corner has not been swept over temperature.
 
 ## 7 Test mode
