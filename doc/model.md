@@ -108,6 +108,19 @@ the read row at the same corner and temperature.
 | sf_hot, 85 C | 2.931 ns | 3.111 ns | 5.79% | outside CI, fb84be8 |
 | fs_cold, -40 C | 3.117 ns | 3.271 ns | 4.72% | CI a179d4d |
 
+In the CI run of commit 3e61c98, with the 30 um header and the VDDP
+capacitor, the same benches gave the figures below. The model's current at
+50 MHz at tt was 127.7 uA against the supply current row's 127.67 uA, and its
+leakage at ff_hot 0.6459 uA against the row's 0.6460 uA.
+
+| Corner | Model read access | Transistor read access | Error | Run |
+|---|---|---|---|---|
+| tt, 25 C | 2.149 ns | 2.263 ns | 5.04% | CI 3e61c98 |
+| ss_cold, -40 C | 3.582 ns | 3.820 ns | 6.24% | CI 3e61c98 |
+| ff_hot, 85 C | 1.504 ns | 1.566 ns | 3.96% | CI 3e61c98 |
+| sf_hot, 85 C | 2.676 ns | 2.828 ns | 5.37% | CI 3e61c98 |
+| fs_cold, -40 C | 2.787 ns | 2.964 ns | 5.98% | CI 3e61c98 |
+
 The model reads short at every corner. Part of it is the header: the row
 deck carries only the control, decoder and replica on VDDP, and the sense
 deck only the sense amplifiers and outputs, while in the macro all of them
