@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from test_bitcell_benches import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/sa_offset.sp"
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)", re.M)
@@ -24,11 +26,6 @@ BL_SKEWED = "xbbl  skewed tie   hi   0 sg13g2_buf_1\nvskew  blsrc  skewed 0.2"
 # ------------------------------------------------------------------------------
 # Bench copy at tt
 # ------------------------------------------------------------------------------
-
-def kit():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be read")
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 
 
 def run_bench(folder, edits=()):
