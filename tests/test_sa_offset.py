@@ -8,8 +8,6 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-import pytest
-
 from test_bitcell_benches import kit
 
 ROOT = Path(__file__).resolve().parents[1]
