@@ -332,11 +332,12 @@ def deck(bench):
 # Benches
 # ------------------------------------------------------------------------------
 
-def worst_of(names, result):
-    """Control lines that leave the largest of the named measures in result."""
+def worst_of(names, result, smallest=False):
+    """Control lines that leave the largest (or smallest) of the named measures in result."""
+    test = "lt" if smallest else "gt"
     lines = [f"let {result} = {names[0]}"]
     for name in names[1:]:
-        lines += [f"if {name} gt {result}", f"  let {result} = {name}", "end"]
+        lines += [f"if {name} {test} {result}", f"  let {result} = {name}", "end"]
     return lines
 
 
@@ -365,9 +366,7 @@ def periphery_low(bench):
         name = f"vp{number}"
         lines.append(f"meas tran {name} min v(xdut.vddp) from={bench.edge(index):.3f}n to={bench.edge(index + 1):.3f}n")
         names.append(name)
-    lines += [f"let vddp_low = {names[0]}"]
-    for name in names[1:]:
-        lines += [f"if {name} lt vddp_low", f"  let vddp_low = {name}", "end"]
+    lines += worst_of(names, "vddp_low", smallest=True)
     return lines + ["let vddp_min_ratio = vddp_low/vsupply", 'echo "vddp_min_ratio = $&vddp_min_ratio"']
 
 

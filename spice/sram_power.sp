@@ -22,9 +22,9 @@ xpdd2  hdrg  pdd   VDD VSS sg13g2_buf_2                $ header gate, 30 um of P
 * register clocks draw in the same nanosecond. The header and the capacitor
 * are sized together for the vddp_droop row (VDDP at least 90% of VDD), as a
 * capacitor alone would slow ready past the 6 ns of power_ready.
-* The capacitor is a MIM in Metal5 and TopMetal1 over the array, which is
-* routed in Metal1 to Metal3, so it takes no area beside the periphery and
-* passes no current. A thin-oxide MOS capacitor of the same value would need
+* The capacitor is a MIM, to be drawn in Metal5 and TopMetal1 over the array,
+* which is routed in Metal1 to Metal3, so it takes no area beside the
+* periphery and passes no current. A thin-oxide MOS capacitor of the same value would need
 * about 250 um2 of its own active area and draw gate current while VDDP is up.
 xhdr   VDDP hdrg VDD VDD sg13_lv_pmos w=30.0u l=0.13u ng=30  $ ready 3.7 ns and dip 73 mV at ss_cold, 140 nA off at ff_hot
 xdis   VDDP hdrg VSS VSS sg13_lv_nmos w=2.00u l=0.13u        $ twice the VDDP charge, emptied in the same time
