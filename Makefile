@@ -27,13 +27,15 @@ netlists:
 	$(PYTHON) spice/generate.py --check
 	$(PYTHON) benches/generate.py --check
 
-# drawn bitcell array
-layout: $(BUILD)/layout/sram_array.gds
+# drawn leaves, each from its own Magic script
+LEAVES := sram_array sram_replica
 
-$(BUILD)/layout/sram_array.gds: layout/sram_array.tcl
-	mkdir -p $(BUILD)
+layout: $(LEAVES:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		layout/sram_array.tcl < /dev/null > $(BUILD)/sram_array.magic.log 2>&1
+		layout/$*.tcl < /dev/null > $(BUILD)/$*.magic.log 2>&1
 	test -s $@
 
 # latch-up and wide-metal space rules of the kit, measured on the array

@@ -9,6 +9,7 @@
 .include ../spice/sram_write_driver.sp
 .include ../spice/sram_sense_amp.sp
 .include ../spice/sram_dout.sp
+.include ../spice/sram_column.sp
 .include ../spice/sram_replica.sp
 
 * Every run starts from an operating point whose plain Newton pass fails and
@@ -80,6 +81,9 @@ xwpch pchb 0    cparasitic c=15f
 xlwrp 0    wrp  0    0    sg13_lv_nmos w=30u   l=0.13u ng=30   $ 15 write driver phase pairs
 xlsen 0    sae  0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=15   $ 15 sense amplifier tails
 xlsep vddp sae  vddp vddp sg13_lv_pmos w=30u   l=0.13u ng=30   $ 15 sets of four reset devices
+xwsae sae  0    cparasitic c=15f                           $ SAE wire, as in the top netlist
+xlrwr 0    rwlr 0    0    sg13_lv_nmos w=9.0u  l=0.13u ng=30   $ RWLR, a row's other 30 read gates
+xwrwr rwlr 0    cparasitic c=23f                           $ RWLR wire, as in the top netlist
 
 * ------------------------------------------------------------------------------
 * Column
@@ -89,10 +93,7 @@ xlsep vddp sae  vddp vddp sg13_lv_pmos w=30u   l=0.13u ng=30   $ 15 sets of four
 * operating point can leave a symmetric cell metastable; the replica's load
 * cells hold theirs by their ties.
 
-xpre   bl blb pchb vdda sram_precharge
-xwrite bl blb d wrp vddp 0 sram_write_driver
-xsense bl blb sae setb rstb vddp 0 sram_sense_amp
-xdout  setb rstb iso dout vddp vdd 0 sram_dout
+xcolumn bl blb pchb wrp sae iso d dout vdda vddp vdd 0 sram_column
 xload  out dout vdd 0 sg13g2_buf_1
 xwout  dout 0 cparasitic c=10f
 xwbl   bl   0 cparasitic c=10.46f                           $ 15 fF less the coupling below
@@ -115,7 +116,7 @@ xcell14  bl blb wwlx 0 vdda 0 sram_bitcell
 xcell15  bl blb wwlx 0 vdda 0 sram_bitcell
 xrep   rwlr pchb vdd 0 sae vdda vddp 0 sram_replica
 
-.ic v(xcell0.q)=0 v(xcell0.qb)={vdda} v(xdout.q)=0 v(xdout.qb)={vdd}
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdda} v(xcolumn.xdout.q)=0 v(xcolumn.xdout.qb)={vdd}
 .ic v(xcell1.q)=0 v(xcell1.qb)={vdda}
 .ic v(xcell2.q)=0 v(xcell2.qb)={vdda}
 .ic v(xcell3.q)=0 v(xcell3.qb)={vdda}
@@ -210,7 +211,7 @@ let vreset = 0
 let whole  = 1
 
 * read run
-save v(vdd) v(vdda) v(bl) v(blb) v(sae) v(rwlr) v(dout) v(xcell0.q)
+save v(vdd) v(vdda) v(bl) v(blb) v(sae) v(rwl) v(rwlr) v(dout) v(xcell0.q)
 tran 20p 11.5n 0 100p
 let supply = v(vdd)[0]
 let array = v(vdda)[0]
@@ -219,6 +220,7 @@ let bitsplit = v(bl) - v(blb)
 meas tran t_sae0  trig v(rwlr) val=$&half rise=1 targ v(sae) val=$&half rise=1
 meas tran t_sae1  trig v(rwlr) val=$&half rise=2 targ v(sae) val=$&half rise=2
 meas tran sae_at  when v(sae)=$&half rise=1
+meas tran skew    trig v(rwlr) val=$&half rise=1 targ v(rwl) val=$&half rise=1
 meas tran split0  find bitsplit when v(sae)=$&half rise=1
 meas tran split1  find bitsplit when v(sae)=$&half rise=2
 meas tran high0   find v(blb) when v(sae)=$&half rise=1
@@ -238,6 +240,8 @@ let top1 = high1
 let stop = sae_at - 0.25n + 0.5n
 set column_ok = $&ok
 set t_sae_ns = $&sae_ns
+let skew_ps = 1e12*skew
+set rwl_skew_ps = $&skew_ps
 set read0_mv = $&read0_mv
 set read1_mv = $&read1_mv
 
@@ -247,7 +251,7 @@ alter rfblb = 2k
 alter vrow dc = $&supply
 alter @vpch[pwl] = [ 0 0 0.05n 0 0.15n $&supply 10n $&supply ]
 alter @vrd[pwl] = [ 0 0 0.25n 0 0.35n $&supply 10n $&supply ]
-save v(setb) v(rstb)
+save v(xcolumn.setb) v(xcolumn.rstb)
 while step < 7
   let try = (low + high)/2
   let top = top1
@@ -263,8 +267,8 @@ while step < 7
   if time[last] lt stop - 1p
     let whole = 0
   end
-  let vset = v(setb)[last]
-  let vreset = v(rstb)[last]
+  let vset = v(xcolumn.setb)[last]
+  let vreset = v(xcolumn.rstb)[last]
   if vset lt vreset
     let high = try
   else
@@ -283,6 +287,7 @@ let margin = min($read1_mv - offset, offset - $read0_mv)
 let high0_mv = 1000*top0
 let high1_mv = 1000*top1
 echo "t_sae_ns = $t_sae_ns"
+echo "rwl_skew_ps = $rwl_skew_ps"
 echo "split_mv = $&split"
 echo "high0_mv = $&high0_mv"
 echo "high1_mv = $&high1_mv"

@@ -22,8 +22,8 @@ EDGE = 0.1            # ns, source edges into the pin buffers
 RULE = "* " + "-" * 78
 
 BLOCKS = ["sram_halfcell", "sram_bitcell", "sram_array", "sram_precharge", "sram_write_driver",
-          "sram_sense_amp", "sram_dout", "sram_replica", "sram_decoder", "sram_wl_clamp",
-          "sram_control", "sram_power", "sram_flag", "sram16x16"]
+          "sram_sense_amp", "sram_dout", "sram_column", "sram_replica", "sram_decoder",
+          "sram_wl_clamp", "sram_control", "sram_power", "sram_flag", "sram16x16"]
 
 
 @dataclass
@@ -188,6 +188,12 @@ def storage_node(word, bit, node="q"):
     return f"xdut.xarray.xcell{word}_{bit}_{node}"
 
 
+def latch_node(bit, node="q"):
+    """A node of a column's output latch, by the schematic's hierarchical name while the
+    column slice is simulated from its schematic."""
+    return f"xdut.xcolumn{bit}.xdout.{node}"
+
+
 def presets(bench):
     """Every latch starts in a state, since a symmetric cell's operating point is metastable.
 
@@ -210,7 +216,7 @@ def presets(bench):
             nodes.append(held)
         for first in range(0, BITS, 4):
             lines.append(".ic " + " ".join(nodes[first:first + 4]))
-    latches = [f"v(xdut.xdout{bit}.q)=0 v(xdut.xdout{bit}.qb)={{vdd}}" for bit in range(BITS)]
+    latches = [f"v({latch_node(bit)})=0 v({latch_node(bit, 'qb')})={{vdd}}" for bit in range(BITS)]
     for first in range(0, len(latches) if bench.powered else 0, 4):
         lines.append(".ic " + " ".join(latches[first:first + 4]))
     return lines + [""]
@@ -370,11 +376,19 @@ def periphery_low(bench):
     return lines + ["let vddp_min_ratio = vddp_low/vsupply", 'echo "vddp_min_ratio = $&vddp_min_ratio"']
 
 
+def wordline_skew(bench, index):
+    """RWLR against RWL0 at half VDD, in the read of word 0 on edge INDEX; positive when RWL0 is later."""
+    when = bench.edge(index) - 0.5
+    return [f"meas tran rwl_skew trig v(xdut.rwlr) val=$&threshold td={when:.3f}n rise=1 "
+            f"targ v(xdut.rwl0) val=$&threshold td={when:.3f}n rise=1",
+            "let rwl_skew_ps = 1e12*rwl_skew", 'echo "rwl_skew_ps = $&rwl_skew_ps"']
+
+
 def read_bench():
     bench = Bench("read", "read access, clock to the last DOUT bit, both polarities")
     bench.preset = {15: 0x0000, 0: 0xFFFF}
     bench.accesses = [Access(True, False, 15), Access(True, False, 0), Access(True, False, 15)]
-    bench.measures = access_times(bench, [(1, True), (2, False)]) + periphery_low(bench)
+    bench.measures = access_times(bench, [(1, True), (2, False)]) + periphery_low(bench) + wordline_skew(bench, 1)
     bench.control = ['if errors = 0', '  echo "t_access_ns = $&t_access"', 'end', 'echo "read_errors = $&errors"']
     return bench
 

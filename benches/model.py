@@ -36,7 +36,7 @@ INJECTED_UA = 10.0
 
 # Decks of the read deck's includes that the netlist replaces
 LISTED = {"sram_array", "sram_control", "sram_decoder", "sram_wl_clamp", "sram_power", "sram_flag",
-          "sram_sense_amp", "sram_dout", "sram_precharge", "sram_write_driver"}
+          "sram_sense_amp", "sram_dout", "sram_precharge", "sram_write_driver", "sram_column", "sram_replica"}
 
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -133,6 +133,22 @@ def tied(name, node, level):
     return f"v{name} {node} 0 {level}"
 
 
+def leaf_wires(*nodes):
+    """The top netlist's estimated loads on these wires between leaves, with VSS as ground."""
+    lines = (ROOT / "spice/sram16x16.sp").read_text().splitlines()
+    start = lines.index("* wires between leaves")
+    found = []
+    for line in lines[start + 1:]:
+        if not line.strip():
+            break
+        words = line.split()
+        if {words[1], words[2]} & set(nodes):
+            found.append(re.sub(r"\bVSS\b", "0", line))
+    if len(found) < len(nodes):
+        raise BenchError(f"the top netlist has no load on some of {', '.join(nodes)}")
+    return found
+
+
 def closed(lines, env):
     """A deck's text with the corner's supplies set again after its body.
 
@@ -161,7 +177,7 @@ def cell_share(bit):
 def row_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["* model_row: clock to wordline, cell current and bitline load"] + header_lines(env)
-    lines += [f".include {ROOT / 'spice/sram_replica.sp'}", ""]
+    lines.append("")
     lines += ["vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vvio vio 0 {vdd}", ""]
 
     # pins
@@ -189,6 +205,7 @@ def row_deck(env):
     lines.append(f"xclamp {rwl} {wwl} rwlr clamp 0 sram_wl_clamp")
     lines.append(f"xarray {bl} {blb} {wwl} {rwl} vdda 0 sram_array")
     lines.append("xreplica rwlr pchb cken clamp sae vdda vddp 0 sram_replica")
+    lines += leaf_wires("rwlr", "sae", "pchb", "wrp", "clamp", "iso")
     lines.append("")
 
     # bitlines on sources
@@ -197,10 +214,7 @@ def row_deck(env):
         lines.append(f"vblb{bit} blb{bit} 0 {{vdda*{cell_share(bit):.4f}}}")
 
     # column 15 with its own loads
-    lines.append("xpre15 bl15 blb15 pchb vdda sram_precharge")
-    lines.append("xwrite15 bl15 blb15 d15 wrp vddp 0 sram_write_driver")
-    lines.append("xsense15 bl15 blb15 sae set15 clear15 vddp 0 sram_sense_amp")
-    lines.append("xdout15 set15 clear15 iso dout15 vddp vdd 0 sram_dout")
+    lines.append("xcolumn15 bl15 blb15 pchb wrp sae iso d15 dout15 vdda vddp vdd 0 sram_column")
     lines.append("xload15 dload15 dout15 vio 0 sg13g2_buf_1")
     lines.append("xwire15 dout15 0 cparasitic c=10f")
     lines.append(f"iload blb15 0 dc {INJECTED_UA}u")
@@ -215,7 +229,7 @@ def row_deck(env):
             nodes.append(f"v(xarray.xcell{word}_{bit}_q)={high} v(xarray.xcell{word}_{bit}_qb)={low}")
     for first in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(nodes[first:first + 4]))
-    lines.append(".ic v(xdout15.q)=0 v(xdout15.qb)={vdd} v(bl15)={vdda} v(blb15)={vdda} v(xreplica.rbl)={vdda}")
+    lines.append(".ic v(xcolumn15.xdout.q)=0 v(xcolumn15.xdout.qb)={vdd} v(bl15)={vdda} v(blb15)={vdda} v(xreplica.rbl)={vdda}")
     lines.append("")
 
     saves = ["v(clk)", "v(rwl0)", "v(rwlr)", "v(sae)", "v(xreplica.rbl)", "v(xreplica.det)",
@@ -293,7 +307,7 @@ def sense_deck(env, timing):
     stop = sae_expected + 3.5
 
     lines = ["* model_sense: sense amplifier and output delays on driven bitlines"] + header_lines(env)
-    lines += [f".include {ROOT / 'spice/sram_replica.sp'}", ""]
+    lines.append("")
     lines += ["vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vvio vio 0 {vdd}", tied("low", "low", 0), ""]
 
     # VDDP through the periphery header, which drops as the sense amplifiers fire
@@ -308,6 +322,7 @@ def sense_deck(env, timing):
     lines.append("xbrwl rwlr rwl_s vio 0 sg13g2_buf_1")
     lines.append(tied("ckhi", "cken", "{vdd}"))
     lines.append("xreplica rwlr pchb cken low sae vdda vddp 0 sram_replica")
+    lines += leaf_wires("rwlr", "sae")
     lines.append("")
 
     # array as the bitline load, every wordline low
@@ -326,17 +341,14 @@ def sense_deck(env, timing):
         lines.append(f"xbcw{bit} cw{bit} cw{bit}_s vdda 0 sg13g2_buf_1")
         lines.append(f"xra{bit} {low_side} cw{bit} rs{bit} 0 sg13_lv_nmos w=0.30u l=0.13u   $ a cell's read stack")
         lines.append(f"xrd{bit} rs{bit} vdda 0 0 sg13_lv_nmos w=0.30u l=0.13u")
-        lines.append(f"xpre{bit} bl{bit} blb{bit} pchb vdda sram_precharge")
-        lines.append(f"xwrite{bit} bl{bit} blb{bit} low low vddp 0 sram_write_driver")
-        lines.append(f"xsense{bit} bl{bit} blb{bit} sae set{bit} clear{bit} vddp 0 sram_sense_amp")
-        lines.append(f"xdout{bit} set{bit} clear{bit} low dout{bit} vddp vdd 0 sram_dout")
+        lines.append(f"xcolumn{bit} bl{bit} blb{bit} pchb low sae low low dout{bit} vdda vddp vdd 0 sram_column")
         lines.append(f"xload{bit} dload{bit} dout{bit} vio 0 sg13g2_buf_1")
         lines.append(f"xwire{bit} dout{bit} 0 cparasitic c=10f")
     lines.append("")
 
     # initial states: bitlines precharged, array holding zeros, latches holding the other value
     nodes = [f"v(bl{bit})={{vdda}} v(blb{bit})={{vdda}}" for bit in range(BITS)]
-    nodes += [f"v(xdout{bit}.q)={'0' if one else '{vdd}'} v(xdout{bit}.qb)={'{vdd}' if one else '0'}"
+    nodes += [f"v(xcolumn{bit}.xdout.q)={'0' if one else '{vdd}'} v(xcolumn{bit}.xdout.qb)={'{vdd}' if one else '0'}"
               for bit, _, one in columns]
     nodes += [f"v(xarray.xcell{word}_{bit}_q)=0 v(xarray.xcell{word}_{bit}_qb)={{vdda}}"
               for word in range(WORDS) for bit in range(BITS)]
@@ -347,7 +359,7 @@ def sense_deck(env, timing):
 
     saves = ["v(sae)"]
     for bit, _, _ in columns:
-        saves += [f"v(bl{bit})", f"v(blb{bit})", f"v(set{bit})", f"v(clear{bit})", f"v(dout{bit})"]
+        saves += [f"v(bl{bit})", f"v(blb{bit})", f"v(xcolumn{bit}.setb)", f"v(xcolumn{bit}.rstb)", f"v(dout{bit})"]
     lines.append(".save " + " ".join(saves))
     lines.append(".options method=gear reltol=1e-3 klu")
     lines.append("")
@@ -356,7 +368,7 @@ def sense_deck(env, timing):
     lines += [".control", f"tran 0.05n {stop:.3f}n uic", "rusage traniter", f"let half = {half}"]
     lines.append(f"meas tran sae_start when v(sae)={0.1 * vdd} td={SENSE_RWLR}n rise=1")
     for bit, split, one in columns:
-        node = f"set{bit}" if one else f"clear{bit}"
+        node = f"xcolumn{bit}.setb" if one else f"xcolumn{bit}.rstb"
         high, low = (f"bl{bit}", f"blb{bit}") if one else (f"blb{bit}", f"bl{bit}")
         lines.append(f"meas tran high{bit} find v({high}) at=sae_start")
         lines.append(f"meas tran low{bit} find v({low}) at=sae_start")
@@ -364,9 +376,9 @@ def sense_deck(env, timing):
         lines.append(f"meas tran level{bit} find v(dout{bit}) at={stop - 0.1:.3f}n")
     top_one = 2 * (len(SPLITS_MV) - 1)
     top_zero = top_one + 1
-    lines.append(f"meas tran out_rise trig v(set{top_one}) val=$&half td={SENSE_RWLR}n fall=1 "
+    lines.append(f"meas tran out_rise trig v(xcolumn{top_one}.setb) val=$&half td={SENSE_RWLR}n fall=1 "
                  f"targ v(dout{top_one}) val={0.9 * vdd} td={SENSE_RWLR}n rise=1")
-    lines.append(f"meas tran out_fall trig v(clear{top_zero}) val=$&half td={SENSE_RWLR}n fall=1 "
+    lines.append(f"meas tran out_fall trig v(xcolumn{top_zero}.rstb) val=$&half td={SENSE_RWLR}n fall=1 "
                  f"targ v(dout{top_zero}) val={0.1 * vdd} td={SENSE_RWLR}n fall=1")
     lines.append(".endc")
     return closed(lines, env), columns
@@ -384,7 +396,7 @@ def sense_deck(env, timing):
 def replica_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["* model_replica: sense enable timing and replica load"] + header_lines(env)
-    lines += [f".include {ROOT / 'spice/sram_replica.sp'}", ""]
+    lines.append("")
     lines += ["vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vvio vio 0 {vdd}", tied("low", "low", 0), ""]
     lines.append("xpower low low vddp pchb_power clamp_power iso_power rstb_power cken_power vdd 0 sram_power")
     lines.append(f"vpch pch_s 0 pwl(0 0 {SENSE_PRECHARGE_OFF}n 0 {SENSE_PRECHARGE_OFF + EDGE}n {{vdd}} "
@@ -394,8 +406,9 @@ def replica_deck(env):
     lines.append("xbrwl rwlr rwl_s vio 0 sg13g2_buf_1")
     lines.append(tied("ckhi", "cken", "{vdd}"))
     lines.append("xreplica rwlr pchb cken low sae vdda vddp 0 sram_replica")
+    lines += leaf_wires("rwlr", "sae")
     for bit in range(BITS):
-        lines.append(f"xsense{bit} vdda vdda sae set{bit} clear{bit} vddp 0 sram_sense_amp")
+        lines.append(f"xcolumn{bit} vdda vdda low low sae low low dout{bit} vdda vddp vdd 0 sram_column")
     lines.append(f"vcw cw_s 0 pwl(0 0 {SENSE_RWLR}n 0 {SENSE_RWLR + EDGE}n {{vdda}})")
     lines.append("xbcw cw cw_s vdda 0 sg13g2_buf_1")
     lines.append("xra vdda cw rs 0 sg13_lv_nmos w=0.30u l=0.13u")

@@ -42,6 +42,9 @@ xlpchb  vdd  pchb  vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=17   $ 16 precharge s
 xlclmp  0    clamp 0   0   sg13_lv_nmos w=9.90u l=0.13u ng=33   $ 33 wordline clamps
 xlisop  vdd  iso   vdd vdd sg13_lv_pmos w=25.2u l=0.20u ng=18   $ 16 DOUT and 2 flag isolation devices
 xlison  0    iso   0   0   sg13_lv_nmos w=5.40u l=0.13u ng=18   $ their pull-downs
+xwpchb  pchb  0 cparasitic c=15f                              $ wires, as in the top netlist
+xwclamp clamp 0 cparasitic c=10f
+xwiso   iso   0 cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Wake-up

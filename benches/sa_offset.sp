@@ -5,6 +5,9 @@
 
 .include ../spice/sram_sense_amp.sp
 .include ../spice/sram_dout.sp
+.include ../spice/sram_precharge.sp
+.include ../spice/sram_write_driver.sp
+.include ../spice/sram_column.sp
 .options klu
 
 * ------------------------------------------------------------------------------
@@ -57,14 +60,15 @@ xcbl  bl     0 cparasitic c=21f                              $ bitline with its 
 xcblb blb    0 cparasitic c=21f                              $ as BL
 
 * ------------------------------------------------------------------------------
-* Sense amplifier and its load
+* Column slice and its load
 * ------------------------------------------------------------------------------
+* The precharge and the write driver stay off and load the bitlines with their
+* drains, as in a read.
 
-xsense bl blb sae setb rstb vddp 0 sram_sense_amp
-xdout  setb rstb iso dout vddp vdd 0 sram_dout
+xcolumn bl blb vdd gnd_s sae iso gnd_s dout vdda vddp vdd 0 sram_column
 xload  out dout vdd 0 sg13g2_buf_1
 xwire  dout 0 cparasitic c=10f
-.ic v(xdout.q)=0 v(xdout.qb)={vdd}
+.ic v(xcolumn.xdout.q)=0 v(xcolumn.xdout.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Bisection
@@ -82,15 +86,15 @@ let try    = 0
 let supply = 0
 let awake  = 1
 
-save v(setb) v(rstb) v(vdd) v(vddp)
+save v(xcolumn.setb) v(xcolumn.rstb) v(vdd) v(vddp)
 while step < 10
   let try = (low + high)/2
   alterparam vsplit = $&try
   reset
   tran 5p 1.3n
   let supply = v(vdd)[0]
-  meas tran vset   find v(setb) at=1.2n
-  meas tran vreset find v(rstb) at=1.2n
+  meas tran vset   find v(xcolumn.setb) at=1.2n
+  meas tran vreset find v(xcolumn.rstb) at=1.2n
   meas tran vddp0  find v(vddp) at=0.5n
   if vddp0 lt 0.9*supply
     let awake = 0

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------------------
 * write.sp: the write driver writes both states into one cell of a column
 * ------------------------------------------------------------------------------
-* The write driver's own bench. The column has its 16 cells, its precharge, its
-* sense amplifier (idle, as input load) and the largest wire loads of the drawn
+* The write driver's own bench. The column has its 16 cells, its slice with the
+* sense amplifier and output latch idle, and the largest wire loads of the drawn
 * array's extraction, as in the column bench. It prints the write time, WWL at
 * half VDD to the cell's node at half VDDA, the worse of the two writes.
 
@@ -12,6 +12,8 @@
 .include ../spice/sram_precharge.sp
 .include ../spice/sram_write_driver.sp
 .include ../spice/sram_sense_amp.sp
+.include ../spice/sram_dout.sp
+.include ../spice/sram_column.sp
 
 .options klu noopiter
 
@@ -62,9 +64,7 @@ xlwrp 0    wrp  0    0    sg13_lv_nmos w=30u   l=0.13u ng=30   $ 15 write driver
 * Cell 0 starts at 0 and is written; the other cells hold 0 and load both
 * bitlines with their access devices.
 
-xpre   bl blb pchb vdda sram_precharge
-xwrite bl blb d wrp vddp 0 sram_write_driver
-xsense bl blb 0 setb rstb vddp 0 sram_sense_amp
+xcolumn bl blb pchb wrp 0 0 d dout vdda vddp vdd 0 sram_column
 xwbl   bl   0 cparasitic c=15f                              $ BL beside a strap, 14.7 fF extracted
 xwblb  blb  0 cparasitic c=15f                              $ as BL
 xcell0   bl blb wwl  0 vdda 0 sram_bitcell

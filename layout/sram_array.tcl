@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 
 # Start from an empty folder, since load would read back an old cell.
-file delete -force build/layout
-file mkdir build/layout
-cd build/layout
+file delete -force build/layout/array
+file mkdir build/layout/array
+cd build/layout/array
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -280,5 +280,5 @@ pin VSS  metal2 $x_ground [expr {$height * 8}]
 pin VDDA metal2 $x_supply [expr {$height * 7}]
 
 save sram_array
-gds write sram_array.gds
+gds write ../sram_array.gds
 quit -noprompt

@@ -225,6 +225,12 @@ xbist clk test rstb en we addr0 addr1 addr2 addr3 {pins_din}
 xcontrol clk en_core we_core addr_core0 addr_core1 addr_core2 addr_core3
 + {core_din} rstb cken
 + a0 a1 a2 a3 {registers} rdp wrp pchoff vddp 0 sram_control
+
+* wires between leaves, as in the top netlist
+xwpchb pchb 0 cparasitic c=15f
+xwwrp wrp 0 cparasitic c=15f
+xwclamp clamp 0 cparasitic c=10f
+xwiso iso 0 cparasitic c=10f
 """
 
 

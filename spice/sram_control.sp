@@ -80,7 +80,6 @@ xwin   winb ph1  ph2b VDDP VSS sg13g2_nand2_1
 xweb   web  wer  VDDP VSS sg13g2_inv_1
 xrdp   RDP  winb wer  VDDP VSS sg13g2_nor2_1
 xwrp   WRP  winb web  VDDP VSS sg13g2_nor2_2             $ also drives 16 write drivers
-xcwrp  WRP  VSS cparasitic c=15f                         $ write phase wire across 16 columns
 xpch   PCHOFF act VDDP VSS sg13g2_buf_1
 
 .ends sram_control

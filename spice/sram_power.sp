@@ -54,12 +54,9 @@ xcken2 CKEN  ckd   VDD VSS sg13g2_buf_1
 xhold  hold  ready VDD VSS sg13g2_inv_2
 xclmp  CLAMP hold  VDD VSS sg13g2_buf_2                    $ 33 clamp gates
 xiso   ISO   hold  VDD VSS sg13g2_buf_2                    $ 16 output gates
-xcclp  CLAMP VSS cparasitic c=10f                          $ clamp wire along the rows
-xciso  ISO   VSS cparasitic c=10f                          $ isolation wire along the outputs
 
 * precharge gate, held off from VDD in power-down
 xpchn  pchon PCHOFF hold VDD VSS sg13g2_nor2_1
 xpchd  PCHB  pchon VDD VSS sg13g2_inv_4                    $ 17 columns of precharge gates
-xcpch  PCHB  VSS cparasitic c=15f                          $ precharge wire across 17 columns
 
 .ends sram_power

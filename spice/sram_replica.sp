@@ -38,7 +38,6 @@ xload12  rbl  VDDA VSS  sram_replica_load
 xload13  rbl  VDDA VSS  sram_replica_load
 xload14  rbl  VDDA VSS  sram_replica_load
 xload15  rbl  VDDA VSS  sram_replica_load
-xwire  rbl  VSS  cparasitic c=15f                      $ drawn bitline beside a strap, 14.7 fF extracted
 xdwd   rbl  VSS  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u   $ stands in for the write driver drain
 xdsa   VDDP rbl  dtail VSS sg13_lv_nmos w=6.00u l=0.13u   $ sense amplifier input, source left floating as its tail
 
@@ -53,11 +52,6 @@ xra1   rbl  RWLR rs1  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ read access device
 xrd1   rs1  VDDA VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ read data device
 xra2   rbl  RWLR rs2  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
 xrd2   rs2  VDDA VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as above
-
-* row wordline load
-* RWLR carries the load of a row, so its driver edge matches a row's RWL.
-xrow   VSS  RWLR VSS  VSS  sg13_lv_nmos w=9.00u l=0.13u ng=30   $ the other 30 read gates of a row
-xrwire RWLR VSS  cparasitic c=23f                      $ drawn inner wordline, 23.3 fF extracted
 
 * detector
 xpdt   det  rbl  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u   $ trips near VDDP/2
@@ -80,6 +74,5 @@ xnb3   nb2  CKEN VSS  VSS  sg13_lv_nmos w=6.00u l=0.13u   $ as above
 xpd    SAE  sab  VDDP VDDP sg13_lv_pmos w=10.0u l=0.13u   $ 16 sense amplifiers and the wire
 xnd    SAE  sab  VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u   $ resets SAE during precharge
 xnh    SAE  CLAMP VSS VSS  sg13_lv_nmos w=1.00u l=0.13u   $ holds SAE at 0 V while VDDP ramps, gate on VDD
-xswire SAE  VSS  cparasitic c=15f
 
 .ends sram_replica
