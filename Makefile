@@ -27,10 +27,12 @@ netlists:
 	$(PYTHON) spice/generate.py --check
 	$(PYTHON) benches/generate.py --check
 
-# drawn leaves, each from its own Magic script
-LEAVES := sram_array sram_replica
+# drawn leaves, each from its own Magic script, then the core placed from them
+LEAVES := sram_array sram_column sram_replica sram_core
 
 layout: $(LEAVES:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/sram_core.gds: $(BUILD)/layout/sram_array.gds $(BUILD)/layout/sram_column.gds $(BUILD)/layout/sram_replica.gds
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout

@@ -189,9 +189,9 @@ def storage_node(word, bit, node="q"):
 
 
 def latch_node(bit, node="q"):
-    """A node of a column's output latch, by the schematic's hierarchical name while the
-    column slice is simulated from its schematic."""
-    return f"xdut.xcolumn{bit}.xdout.{node}"
+    """A node of a column's output latch. The drawn slice is simulated from its flat
+    extracted netlist, so the schematic's xdout.q is the net xdout_q there, as for the array."""
+    return f"xdut.xcolumn{bit}.xdout_{node}"
 
 
 def presets(bench):

@@ -133,6 +133,16 @@ def tied(name, node, level):
     return f"v{name} {node} 0 {level}"
 
 
+def latch_node(env, column, node):
+    """A node of a column slice's output latch. An extracted slice is flat, so the
+    schematic's xdout.q is the net xdout_q there."""
+    text = Path(env["SIGNOFF_NETLIST"]).read_text().lower()
+    body = text[text.index(".subckt sram_column "):]
+    body = body[:body.index(".ends")]
+    joiner = "." if re.search(r"(?m)^xdout\s", body) else "_"
+    return f"{column}.xdout{joiner}{node}"
+
+
 def leaf_wires(*nodes):
     """The top netlist's estimated loads on these wires between leaves, with VSS as ground."""
     lines = (ROOT / "spice/sram16x16.sp").read_text().splitlines()
@@ -229,7 +239,8 @@ def row_deck(env):
             nodes.append(f"v(xarray.xcell{word}_{bit}_q)={high} v(xarray.xcell{word}_{bit}_qb)={low}")
     for first in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(nodes[first:first + 4]))
-    lines.append(".ic v(xcolumn15.xdout.q)=0 v(xcolumn15.xdout.qb)={vdd} v(bl15)={vdda} v(blb15)={vdda} v(xreplica.rbl)={vdda}")
+    latch = [latch_node(env, "xcolumn15", node) for node in ("q", "qb")]
+    lines.append(f".ic v({latch[0]})=0 v({latch[1]})={{vdd}} v(bl15)={{vdda}} v(blb15)={{vdda}} v(xreplica.rbl)={{vdda}}")
     lines.append("")
 
     saves = ["v(clk)", "v(rwl0)", "v(rwlr)", "v(sae)", "v(xreplica.rbl)", "v(xreplica.det)",
@@ -348,7 +359,8 @@ def sense_deck(env, timing):
 
     # initial states: bitlines precharged, array holding zeros, latches holding the other value
     nodes = [f"v(bl{bit})={{vdda}} v(blb{bit})={{vdda}}" for bit in range(BITS)]
-    nodes += [f"v(xcolumn{bit}.xdout.q)={'0' if one else '{vdd}'} v(xcolumn{bit}.xdout.qb)={'{vdd}' if one else '0'}"
+    nodes += [f"v({latch_node(env, f'xcolumn{bit}', 'q')})={'0' if one else '{vdd}'} "
+              f"v({latch_node(env, f'xcolumn{bit}', 'qb')})={'{vdd}' if one else '0'}"
               for bit, _, one in columns]
     nodes += [f"v(xarray.xcell{word}_{bit}_q)=0 v(xarray.xcell{word}_{bit}_qb)={{vdda}}"
               for word in range(WORDS) for bit in range(BITS)]

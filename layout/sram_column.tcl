@@ -36,7 +36,7 @@ proc vwire {layer x y1 y2 {half 0.08}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# Each via carries end caps of the metal above it in y, so a wire may end on it.
+# Each via carries end caps in y on the metals it joins, so a wire may end on it.
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
     rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$y + 0.15}]

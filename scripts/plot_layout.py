@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_layout.py: array and bitcell layout pictures for the datasheet
+# plot_layout.py: layout pictures of the drawn leaves for the datasheet
 # ------------------------------------------------------------------------------
-"""Writes doc/array_layout.png and doc/bitcell_layout.png from a GDS.
+"""Writes the layout pictures of doc/ from the leaves' GDS files.
 
-Usage: python3 scripts/plot_layout.py LAYOUT.gds [--cell sram_bitcell] [--output-folder doc]
+Usage: python3 scripts/plot_layout.py [--layout-folder build/layout] [--output-folder doc]
 
-Both PNG files are generated. They are drawn with the layer colours of the
-kit's KLayout layer table and should be remade with this script, not edited.
+Every PNG file of PICTURES is generated. They are drawn with the layer colours
+of the kit's KLayout layer table and should be remade with this script, not
+edited.
 """
 
 import argparse
@@ -20,10 +21,16 @@ import klayout.lay as lay
 
 LAYER_TABLE = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
-# Long side in pixels. PNG size grows with it, and 150 kB is the budget.
-ARRAY_PIXELS   = 900
-BITCELL_PIXELS = 700
-SIZE_LIMIT     = 150_000
+# GDS file, cell (None for its only top cell), picture and its long side in
+# pixels. PNG size grows with the pixels, and 150 kB is the budget.
+PICTURES = [
+    ("sram_array.gds",   None,           "array_layout.png",   900),
+    ("sram_array.gds",   "sram_bitcell", "bitcell_layout.png", 700),
+    ("sram_column.gds",  None,           "column_layout.png",  900),
+    ("sram_replica.gds", None,           "replica_layout.png", 900),
+    ("sram_core.gds",    None,           "core_layout.png",    900),
+]
+SIZE_LIMIT = 150_000
 
 
 def picture(layout_path, layer_table, cell_name, output, pixels):
@@ -58,12 +65,19 @@ def picture(layout_path, layer_table, cell_name, output, pixels):
     return size
 
 
+def top_cell(layout_path):
+    layout = db.Layout()
+    layout.read(str(layout_path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SystemExit(f"{layout_path} has {len(tops)} top cells")
+    return tops[0].name
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Draw the array and one bitcell of a GDS.")
-    parser.add_argument("layout", help="GDS file")
-    parser.add_argument("--cell", default="sram_bitcell", help="bitcell name")
-    parser.add_argument("--top", help="array cell (default: the only top cell)")
-    parser.add_argument("--output-folder", default="doc", help="folder for the two PNG files")
+    parser = argparse.ArgumentParser(description="Draw the drawn leaves of the macro.")
+    parser.add_argument("--layout-folder", default="build/layout", help="folder of the leaves' GDS files")
+    parser.add_argument("--output-folder", default="doc", help="folder for the PNG files")
     args = parser.parse_args()
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -73,22 +87,14 @@ def main():
     if not layer_table.is_file():
         raise SystemExit(f"no layer table {layer_table}")
 
-    layout_path = Path(args.layout)
-    if not layout_path.is_file():
-        raise SystemExit(f"no layout {layout_path}")
-    layout = db.Layout()
-    layout.read(str(layout_path))
-    top = args.top
-    if top is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise SystemExit(f"{layout_path} has {len(tops)} top cells, give one with --top")
-        top = tops[0].name
-
     folder = Path(args.output_folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sizes = [picture(layout_path, layer_table, top, folder / "array_layout.png", ARRAY_PIXELS),
-             picture(layout_path, layer_table, args.cell, folder / "bitcell_layout.png", BITCELL_PIXELS)]
+    sizes = []
+    for file_name, cell, output, pixels in PICTURES:
+        layout_path = Path(args.layout_folder) / file_name
+        if not layout_path.is_file():
+            raise SystemExit(f"no layout {layout_path}")
+        sizes.append(picture(layout_path, layer_table, cell or top_cell(layout_path), folder / output, pixels))
     if max(sizes) > SIZE_LIMIT:
         raise SystemExit(f"a picture is above {SIZE_LIMIT / 1000:.0f} kB, lower the pixel counts")
 

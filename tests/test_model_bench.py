@@ -84,7 +84,8 @@ def test_error_of_no_access_fails():
 # Corner supplies
 # ------------------------------------------------------------------------------
 
-SS_COLD = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+# The column slice's schematic stands in for the netlist, which the decks read for its latch names.
+SS_COLD = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": str(model.ROOT / "spice/sram_column.sp"),
            "SIGNOFF_VDD": "1.08", "SIGNOFF_VDDA": "1.08", "PDK_ROOT": "/opt/pdk"}
 TIMING = {"c_bitline_ff": 27.6, "i_cell_ua": 29.6, "t_rwlr_sae_ns": 0.92, "t_wordline_ns": 0.04}
 
@@ -317,3 +318,15 @@ def test_stopped_clock_runs_between_first_and_stop():
 def test_stopped_clock_without_a_clock_fails():
     with pytest.raises(model.BenchError):
         model.stopped_clock(["vclk clk_s 0 0"], 11.0, 37.5)
+
+
+# ------------------------------------------------------------------------------
+# Latch names of the column slice
+# ------------------------------------------------------------------------------
+
+def test_latch_node_follows_netlist(tmp_path):
+    flat = tmp_path / "cells.spice"
+    flat.write_text(".subckt sram_column BL BLB PCHB WRP SAE ISO D DOUT VDDA VDDP VDD VSS\n"
+                    "X0 xdout_q setb VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n.ends\n")
+    assert model.latch_node({"SIGNOFF_NETLIST": str(flat)}, "xcolumn3", "q") == "xcolumn3.xdout_q"
+    assert model.latch_node(SS_COLD, "xcolumn3", "qb") == "xcolumn3.xdout.qb"

@@ -313,24 +313,29 @@ insertion plus their hold time as its minimum output delay.
 
 ## 8 Layout
 
-The bitcell array is drawn in Magic from the kit's device generators, with
-its bitlines on Metal2 and its wordlines on Metal3. Every second row is
+The bitcell array, the column slice and the replica column are drawn in Magic
+from the kit's device generators, and the assembled core places them by
+abutment. Bitlines run on Metal2 and wordlines on Metal3. Every second row is
 mirrored, so neighbouring rows share their supply rails and N-well, and five
-strap columns carry the substrate and well ties. The periphery has no layout
-yet. The dimensions of the drawn array are given below. They are those of the
-layout of commit 51f5435, which layout/sram_array.tcl has drawn unchanged
-since, and the extraction run that gave the capacitances is not recorded.
+strap columns carry the substrate and well ties. The row slices, the power
+block and the top assembly are not drawn yet. The dimensions are given below;
+the areas are those of signoff's LVS at the commit that adds the slice, and
+the array's capacitances come from the extraction of commit 51f5435, whose run
+is not recorded.
 
 | Item                            | Value                                  |
 |---------------------------------|----------------------------------------|
 | Bitcell                         | 5.40 um by 3.56 um, 19.2 um2           |
 | Strap column                    | 1.60 um wide, 5 in all                 |
 | Array, bounding box             | 94.40 um by 57.32 um, 5,411 um2        |
+| Column slice                    | 5.40 um by 34.50 um, 187.1 um2         |
+| Replica column                  | 5.40 um by 81.36 um, 440.5 um2         |
+| Assembled core                  | 99.80 um by 91.64 um, 9,145.7 um2      |
 | Bitline capacitance, extracted  | 12.8 fF inside, 14.7 fF beside a strap |
 | Wordline capacitance, extracted | 17.7 to 23.3 fF                        |
 
-Figure 5 shows the array, made by `python3 scripts/plot_layout.py
-build/layout/sram_array.gds` and added with the layout in commit 51f5435. The
-layout is described further in doc/layout.md.
+Figure 5 shows the assembled core, made by `python3 scripts/plot_layout.py`
+from the GDS files of `make layout`. The layout, its edge rules and the
+pictures of each leaf are in doc/layout.md.
 
-![Bitcell array](array_layout.png)
+![Assembled core](core_layout.png)
