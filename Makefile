@@ -28,9 +28,9 @@ netlists:
 	$(PYTHON) benches/generate.py --check
 
 # drawn leaves, each from its own Magic script, then the core placed from them
-LEAVES := sram_array sram_column sram_replica sram_core
+DRAWN := sram_array sram_column sram_replica sram_core
 
-layout: $(LEAVES:%=$(BUILD)/layout/%.gds)
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/sram_core.gds: $(BUILD)/layout/sram_array.gds $(BUILD)/layout/sram_column.gds $(BUILD)/layout/sram_replica.gds
 

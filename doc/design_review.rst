@@ -360,15 +360,30 @@ The table lists every finding with its severity and its fix.
        wordlines by abutment, and a row slice's VDDP wells and rails would
        meet the array's VDDA ones.
      - serious
-     - Not built yet. The edge rules come with the drawn leaves.
-     - Not run yet.
+     - Partly built. The replica's load cells carry no wordline Metal3 and
+       tie their gates to VSS inside the cell, and the column slice keeps
+       its VDDA precharge well 1.83 um from its nearest VDDP well. The row
+       slices' band beside the array and the assembled top come with the
+       row slices and are not drawn yet.
+     - DRC and LVS of sram_replica (signoff/sram_replica.toml) and of
+       sram_column and sram_core, the array with 16 slices and the replica
+       placed by abutment (signoff/sram_column.toml): zero DRC errors, and
+       3,202 devices and 75 ports matched in the core. The row slices' band
+       and the top are not run yet.
    * - R30
      - RWLR's row load and the other cross-leaf wire estimates sit inside
        the leaves that will be drawn, so drawing them would drop the load.
      - serious
-     - Not built yet. The estimates move into the top netlist before the
-       replica and the column slice are drawn.
-     - Not run yet.
+     - RWLR's row load (23 fF and the 9 um device of 30 read gates) and
+       the SAE, PCHB, WRP, CLAMP and ISO wires are in the top netlist,
+       spice/sram16x16.sp, and in every deck that places the replica or the
+       slice without it: the column, slice and replica benches, the power
+       bench, the model's row, sense and replica decks (read from the top
+       netlist) and the pin-timing script. The read deck and the column
+       bench print the RWLR to RWL0 skew.
+     - read (rwl_skew_ps) and sense_margin at every corner with the slice
+       and the replica extracted; outside CI at tt, RWLR trailed RWL0 by 38
+       to 41 ps in the read deck and by under 12 ps in the column bench.
    * - R31
      - At a 150 mV split the sense margin row alone leaves a bit a failure
        chance of 1.35e-3.

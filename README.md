@@ -8,10 +8,11 @@ driver, latch sense amplifier and output latch, timed by a replica column.
 The periphery runs from VDDP behind an on-macro PMOS header with a MIM
 decoupling capacitor, which is off in power-down while the array keeps its
 data on VDDA. A MATS+ self-test, the
-only logic of the macro, runs while TEST is high. The bitcell array is drawn
-in Magic and simulated from its extracted netlist, and the periphery and the
-replica column are schematics. A real-number SystemVerilog model takes its
-timing from block simulations at each corner. The datasheet is
+only logic of the macro, runs while TEST is high. The bitcell array, the
+column slices and the replica column are drawn in Magic and simulated from
+their extracted netlists, while the control, decoder, clamps and power block
+are schematics. A real-number SystemVerilog model takes its timing from block
+simulations at each corner. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
@@ -25,19 +26,20 @@ timing from block simulations at each corner. The datasheet is
           | sram_control: clock gate,   |<-------| precharge hold      |
           | registers, RDP WRP PCHOFF   |        +---+---------+-------+
           +---+-------------------+-----+            |         |
-              |                   |                 PCHB     CLAMP, ISO
-   +----------v--------+   +------v--------------------v--------+
-   | sram_decoder      |   | sram_precharge, sram_write_driver   |
-   | RWL/WWL drivers   |   | (16 columns)                        |
-   +------+------------+   +------+-------------------------------+
-          | RWL WWL (clamped by sram_wl_clamp)    | BL BLB
-   +------v-----------------------------------------v--+   +-------------+
-   | sram_array: 16 x 16 sram_bitcell on VDDA          |   | sram_replica|
-   +-----------------------------------------------+---+   +------+------+
-                                                   |              | SAE
-                         +-------------------------v--------------v-+
-                         | sram_sense_amp, sram_dout (16 columns)   |---> DOUT
-                         +------------------------------------------+
+              |                   | D, WRP          PCHB     CLAMP, ISO
+   +----------v--------+          |            (to the slices and the replica)
+   | sram_decoder      |          |
+   | RWL/WWL drivers   |          |
+   +------+------------+          |
+          | RWL WWL (clamped by sram_wl_clamp)
+   +------v-----------------------------------------+   +--------------+
+   | sram_array: 16 x 16 sram_bitcell on VDDA       |   | sram_replica |
+   +------+-----------------------------------------+   +------+-------+
+          | BL BLB                                             | SAE
+   +------v----------------------------------------------------v-------+
+   | sram_column x16: precharge, write driver, sense amplifier and     |---> DOUT
+   | output latch of one column                                        |
+   +-------------------------------------------------------------------+
 ```
 
 ## 1 Results
@@ -99,7 +101,7 @@ datasheet. The make targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make` | Synthesises the self-test logic to kit cells (build/sram_bist.sp), draws the array (build/layout/sram_array.gds) and checks that the generated netlists and decks match their generators (spice/generate.py, benches/generate.py) |
+| `make` | Synthesises the self-test logic to kit cells (build/sram_bist.sp), draws the array, the column slice, the replica and the assembled core (build/layout) and checks that the generated netlists and decks match their generators (spice/generate.py, benches/generate.py) |
 | `make test` | The project's own tests |
 | `make kit-rules` | LU.b and the wide-line space rules on the drawn array |
 | `make signoff` | `signoff run` on every configuration in signoff/, side by side |
@@ -115,21 +117,23 @@ and that is installed on the development machines (`signoff help`). Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in signoff/pending, with its reason. The limits are
 the specification's, in the project's copies of the locked files, which
-`signoff run` compares with the lock. There are two configurations.
+`signoff run` compares with the lock. There are four configurations.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/sram16x16.toml | models | Every row of the macro on transistors, with the array from its extracted netlist |
+| signoff/sram16x16.toml | models | Every row of the macro on transistors, with the array, column slices and replica from their extracted netlists |
 | signoff/sram_array.toml | analog | DRC, LVS and extraction of the drawn array, and its read_split row |
+| signoff/sram_column.toml | analog | DRC, LVS and extraction of the column slice and of the assembled core, and the slice's sense_to_output row |
+| signoff/sram_replica.toml | analog | DRC, LVS and extraction of the replica column, and its replica_timing row |
 
 The planted faults below are patches that signoff applies to a copy of the
 project, each of which must turn a passing row into a failing one.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
-| tests/faults/write_driver_data_swapped.patch | The write driver's data and its complement swapped | write_time |
+| tests/faults/write_driver_data_swapped.patch | The write driver's data and its complement swapped, in the slice's layout and schematic | write_time |
 | tests/faults/header_narrow.patch | The periphery header drawn with one finger instead of thirty | power_ready |
-| tests/faults/dout_pullup_narrow.patch | The output stage's series pull-up pair drawn at a keeper's size, 0.15 by 0.20 um, instead of 1.5 um wide | model_read_access, through the model's output delay from its sense deck (at ss_cold) |
+| tests/faults/dout_pullup_narrow.patch | The output stage's series pull-up pair drawn at a keeper's size, 0.15 by 0.20 um, instead of 1.5 um wide, in the slice's layout and schematic | model_read_access, through the model's output delay from its sense deck (at ss_cold) |
 | tests/faults/bist_descending_order.patch | The descending element of the march not inverting the address | bist_bench |
 | tests/faults/array_strap_spacing.patch (sram_array) | The strap columns placed after every eighth column instead of every fourth, so diffusions lie more than 20 um from a tie | the array's DRC |
 
