@@ -372,39 +372,41 @@ tab 2.70 19.50
 vwire metal2 2.70 15.75 19.50 0.10
 via1 2.355 20.10
 
-# input pair, interdigitated as sr, sr, tail, sl, tail, sr, sr, with an end dummy
-# shorted to sr on each side
+# input pair as tail, tail, sl, tail, sr, tail, tail: each side's two fingers
+# share its drain strip, so sl and sr carry the same diffusion, and the end
+# dummies are shorted to the tail
 device nmos xpair 3.00 0.13 6 1.02 21.15
 
-# BL on the inner gates, BLB on the outer ones
-foreach x {2.445 2.955 3.975} {
+# BL on the left pair and BLB on the right pair, each dummy gate on its strips
+foreach x {1.935 2.445 3.975} {
     contact $x 20.93
 }
-hwire metal1 0.40 2.955 20.93
+hwire metal1 0.40 2.445 20.93
 via1 0.40 20.93
+extend 3.72 20.93 21.22
 extend 4.23 20.93 21.22
-hwire metal1 3.975 4.23 20.93
-foreach x {1.425 1.935 3.465} {
+hwire metal1 3.72 4.23 20.93
+foreach x {1.425 2.955 3.465} {
     contact $x 24.37
 }
-hwire metal1 1.935 5.00 24.37
+hwire metal1 2.955 5.00 24.37
 via1 5.00 24.37
 extend 1.17 24.08 24.37
-hwire metal1 1.17 1.425 24.37
+extend 1.68 24.08 24.37
+hwire metal1 1.17 1.68 24.37
 
 # tail, sl and sr on Metal2 across the fingers
-foreach x {2.19 3.21} {
+foreach x {1.68 2.70 3.72} {
     via1 $x 21.70
 }
-hwire metal2 2.19 3.21 21.70 0.10
+hwire metal2 1.68 3.72 21.70 0.10
 vwire metal2 2.355 20.10 21.70 0.10
-via1 2.70 22.20
-hwire metal2 2.70 4.485 22.20 0.10
+rect metal2 2.255 21.55 2.80 21.80
+via1 2.19 22.20
+hwire metal2 2.19 4.485 22.20 0.10
 vwire metal2 4.485 16.40 22.20 0.10
-foreach x {1.17 1.68 3.72 4.23} {
-    via1 $x 22.80
-}
-hwire metal2 0.915 4.23 22.80 0.15
+via1 3.21 22.80
+hwire metal2 0.915 3.21 22.80 0.10
 vwire metal2 0.915 16.40 22.80 0.10
 
 rail 24.85 psubdiff
