@@ -149,7 +149,9 @@ xsabln   0        bl_next 0  0   sg13_lv_nmos w=6.00u l=0.13u
 .control
 set num_threads=1
 save v(vdd) v(vddp) v(bl) v(blb) v(sae) v(dout)
-tran 20p 8.0n 0 100p
+* DOUT's rise at ss_cold and 85 C ends near 7.93 ns, so the run goes to 8.6 ns
+* and the second read is sampled at 8.5 ns (doc/failures/slice_sample_window.md).
+tran 20p 8.6n 0 100p
 meas tran vsupply find v(vdd) at=1n
 meas tran vperiph find v(vddp) at=1n
 let half = vperiph/2
@@ -161,7 +163,7 @@ let bitsplit = v(bl) - v(blb)
 meas tran split0 find bitsplit when v(sae)=$&half rise=1
 meas tran split1 find bitsplit when v(sae)=$&half rise=2
 meas tran dout_0 find v(dout) at=3.3n
-meas tran dout_1 find v(dout) at=7.9n
+meas tran dout_1 find v(dout) at=8.5n
 rusage traniter
 let split_mv = 1000*min(split1, -split0)
 echo "split_mv = $&split_mv"
