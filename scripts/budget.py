@@ -16,13 +16,20 @@ CPU time on a machine with a core for each run. Iterations are ngspice's
 `Transient iterations` where the deck prints them, summed over a command's
 own logs. A run folder with neither pair, or an iteration line that does not
 parse, stops the script with exit code 2.
+
+A configuration's drawn checks (drc, lvs, pex), which run no bench, are one
+more row, timed by the seconds that its report.json gives each check; a
+folder without report.json, or a report without a check's seconds, also stops
+the script with exit code 2.
 """
 
+import json
 import re
 import sys
 from pathlib import Path
 
 ITERATIONS = re.compile(r"^Transient iterations\s*=\s*(.*)$", re.M)
+DRAWN_CHECKS = ("drc", "lvs", "pex")
 
 
 class Unreadable(Exception):
@@ -86,13 +93,31 @@ def fault_runs(output):
     return table
 
 
+def drawn_checks(output):
+    """{"drc, lvs, pex": [(seconds, None), ...]} of the drawn checks that one output folder ran."""
+    report = Path(output) / "report.json"
+    if not report.exists():
+        raise Unreadable(f"{output}: no report.json")
+    checks = json.loads(report.read_text()).get("checks", {})
+    runs, names = [], []
+    for name in DRAWN_CHECKS:
+        check = checks.get(name)
+        if check is None or check.get("status") == "n/a":
+            continue
+        if not isinstance(check.get("seconds"), (int, float)):
+            raise Unreadable(f"{report}: check {name} gives no seconds")
+        runs.append((float(check["seconds"]), None))
+        names.append(name)
+    return {", ".join(names): runs} if runs else {}
+
+
 def rows(outputs):
     lines = ["| Configuration | Bench | Runs | Iterations | CPU-minutes | Longest run (min) |",
              "|---|---|---|---|---|---|"]
     total_runs, total_minutes = 0, 0.0
     for output in outputs:
         name = Path(output).name
-        for bench, runs in {**benches(output), **fault_runs(output)}.items():
+        for bench, runs in {**benches(output), **drawn_checks(output), **fault_runs(output)}.items():
             minutes = sum(seconds for seconds, _ in runs) / 60
             counted = [iterations for _, iterations in runs if iterations is not None]
             iterations = f"{sum(counted):,}" if len(counted) == len(runs) else "not printed"

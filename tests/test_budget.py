@@ -2,6 +2,7 @@
 # test_budget.py: budget table from signoff run folders
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import subprocess
 import sys
@@ -21,7 +22,17 @@ def make_run(folder, seconds, log="Transient iterations = 100\n"):
     os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
 
 
-def budget(*outputs):
+def make_report(output, checks=None):
+    """report.json as `signoff run` leaves it, with only the checks' status and seconds."""
+    output.mkdir(parents=True, exist_ok=True)
+    (output / "report.json").write_text(json.dumps({"checks": checks or {}}))
+
+
+def budget(*outputs, report=True):
+    """The script on the folders; each existing folder gets a report without drawn checks unless it has one."""
+    for output in outputs:
+        if report and output.is_dir() and not (output / "report.json").exists():
+            make_report(output)
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, outputs)], capture_output=True, text=True)
 
 
@@ -136,4 +147,34 @@ def test_a_fault_without_logs_fails(tmp_path):
     out = tmp_path / "array"
     make_run(out / "spec" / "array_split" / "tt", 60)
     (out / "faults" / "array_strap_spacing").mkdir(parents=True)
+    assert budget(out).returncode == 2
+
+
+def test_drawn_checks_are_one_row_timed_from_the_report(tmp_path):
+    out = tmp_path / "slice"
+    make_run(out / "spec" / "slice" / "tt", 60, "Transient iterations = 2000\n")
+    make_report(out, {"lock": {"status": "pass", "seconds": 0.2},
+                      "drc": {"status": "pass", "seconds": 30.0},
+                      "lvs": {"status": "pass", "seconds": 60.0},
+                      "pex": {"status": "pass", "seconds": 90.0},
+                      "lef": {"status": "n/a", "seconds": 0.0},
+                      "spec": {"status": "pass", "seconds": 70.0}})
+    done = budget(out)
+    assert done.returncode == 0, done.stderr
+    cells = [cell.strip() for cell in row(done.stdout, "drc, lvs, pex")]
+    assert cells == ["slice", "drc, lvs, pex", "3", "not printed", "3.0", "1.5"]
+    total = [cell.strip() for cell in row(done.stdout, "all")]
+    assert total[2] == "4" and total[4] == "4.0"
+
+
+def test_a_folder_without_report_fails(tmp_path):
+    out = tmp_path / "macro"
+    make_run(out / "spec" / "read" / "tt", 10)
+    assert budget(out, report=False).returncode == 2
+
+
+def test_a_drawn_check_without_seconds_fails(tmp_path):
+    out = tmp_path / "array"
+    make_run(out / "spec" / "array_split" / "tt", 60)
+    make_report(out, {"drc": {"status": "pass"}})
     assert budget(out).returncode == 2
