@@ -279,7 +279,8 @@ The table lists every finding with its severity and its fix.
        bitline that stays high falls.
      - sense_margin and column_ok at every corner and both temperature ends,
        CI run of commit 3e61c98: 336.2 mV at worst (sf_hot, 85 C), against
-       395.1 mV without the neighbours.
+       395.1 mV without the neighbours; 280.8 mV there with the slice and
+       replica extracted, CI run of commit 6ff978f.
    * - R23
      - Extracted capacitors do not follow the kit's capacitance corner.
      - serious at a 150 mV split
@@ -297,7 +298,9 @@ The table lists every finding with its severity and its fix.
        it at 0.90 or more. The dip's cause is in doc/failures/vddp_droop.md.
      - vddp_droop on the read deck at every corner and both temperature
        ends, 0.927 at worst (ss_cold, 85 C), with power_ready 3.67 ns,
-       wake_up 14.30 ns and pd_leakage 0.646 uA, CI run of commit 3e61c98.
+       wake_up 14.30 ns and pd_leakage 0.646 uA, CI run of commit 3e61c98;
+       0.917 at worst (ss_cold, -40 C), 3.67 ns, 14.33 ns and 0.646 uA with
+       the slice and replica extracted, CI run of commit 6ff978f.
    * - R25
      - The sa_offset bench loads the sense amplifier with plain C and R,
        runs it from an ideal supply and prints a clipped value at the end of
@@ -309,7 +312,8 @@ The table lists every finding with its severity and its fix.
        that ends at either end of its range, or a step with VDDP below 90%
        of VDD at SAE, prints no offset.
      - sa_offset at every corner, CI run of commit 3e61c98 (one sigma 6.61
-       to 11.03 mV); tests/test_sa_offset.py runs the
+       to 11.03 mV) and, on the extracted slice, CI run of commit 6ff978f
+       (6.55 to 10.78 mV); tests/test_sa_offset.py runs the
        bench at tt and a copy with a 200 mV source in series with one
        input, which must print no offset.
    * - R26
@@ -349,12 +353,14 @@ The table lists every finding with its severity and its fix.
      - blocker
      - Partly built. A bench that starts from an operating point holds only
        each cell's true node, and the column bench's neighbours are single
-       bitlines. The ceiling of 370 CPU-minutes and 55 minutes on 8 cores is
-       not met, because the march alone takes 327 CPU-minutes and up to 71
-       minutes a corner on this machine.
+       bitlines. The ceiling of 370 CPU-minutes and 55 minutes on 8 cores
+       (420 and 60 with the drawn leaves) is not met, because the march
+       alone takes 268.5 CPU-minutes and up to 57.4 minutes a corner on this
+       machine; ci_budget in signoff/pending.
      - The budget table of the README, with the cuts and their savings, CI
-       run of commit 3e61c98: 704.0 CPU-minutes with the planted faults, 93
-       minutes on 8 cores, at least 176 minutes on 4 cores.
+       run of commit 6ff978f: 594.2 CPU-minutes of user time, 614.6 in the
+       table with the planted faults and the drawn checks, 80 minutes on 8
+       cores, at least 149 minutes on 4 cores.
    * - R29
      - A replica load cell drawn from the bitcell would join all 32
        wordlines by abutment, and a row slice's VDDP wells and rails would
@@ -367,9 +373,10 @@ The table lists every finding with its severity and its fix.
        row slices and are not drawn yet.
      - DRC and LVS of sram_replica (signoff/sram_replica.toml) and of
        sram_column and sram_core, the array with 16 slices and the replica
-       placed by abutment (signoff/sram_column.toml): zero DRC errors, and
-       3,202 devices and 75 ports matched in the core. The row slices' band
-       and the top are not run yet.
+       placed by abutment (signoff/sram_column.toml), in the CI run of
+       commit 6ff978f: zero DRC errors, and 3,202 devices and 75 ports
+       matched in the core. The row slices' band and the top are not run
+       yet.
    * - R30
      - RWLR's row load and the other cross-leaf wire estimates sit inside
        the leaves that will be drawn, so drawing them would drop the load.
@@ -382,8 +389,10 @@ The table lists every finding with its severity and its fix.
        netlist) and the pin-timing script. The read deck and the column
        bench print the RWLR to RWL0 skew.
      - read (rwl_skew_ps) and sense_margin at every corner with the slice
-       and the replica extracted; outside CI at tt, RWLR trailed RWL0 by 38
-       to 41 ps in the read deck and by under 12 ps in the column bench.
+       and the replica extracted, CI run of commit 6ff978f: RWLR trailed
+       RWL0 by 21 ps (ff_hot) to 76 ps (ss_cold, 85 C) in the read deck, the
+       column bench's skew lay between -25.7 and +11.3 ps, and the sense
+       margin's worst was 280.8 mV (sf_hot, 85 C).
    * - R31
      - At a 150 mV split the sense margin row alone leaves a bit a failure
        chance of 1.35e-3.

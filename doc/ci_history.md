@@ -10,6 +10,7 @@ and ff_hot.
 
 | Run | Wall time | CPU-minutes of the sign-off runs | March iterations | Record |
 |---|---|---|---|---|
+| CI run of commit 6ff978f | 80 minutes (4,799 s), 594.2 CPU-minutes of user time | 614.6 with the planted faults | 63,373, 63,293, 63,767, 71,711, 71,237 | section 11, and README.md at the commit that records it |
 | CI run of commit 3e61c98 | 93 minutes (5,557 s) | 704.0 with the planted faults | 64,794, 64,526, 66,036, 72,071, 74,580 | README.md at the commit that records it |
 | Landing run of commit 1490ac2 | 84 minutes (5,019 s), passed | not kept | not kept | none beyond its wall time |
 | CI run of commit a179d4d | 87 minutes (5,237 s), failed | 666.1 with the planted faults | 63,290, 63,631, 64,682, 71,774, 72,980 | README.md at commit ead357c |
@@ -226,6 +227,16 @@ step, each active cycle took about 120 time points: about 20 at each clock
 edge and 70 in the 4.5 ns of the access, and only a few in the idle rest of
 the cycle.
 
+With the column slices and the replica extracted, the march at tt took
+71,711 iterations in 51.3 minutes (3,078 s), 42.9 ms an iteration, in
+`signoff sim signoff/sram16x16.toml march --corner tt` on commit 26bc3ea,
+outside CI; other simulations held up to six of the machine's eight cores
+for its first 40 minutes. DONE rose at 822.4 ns and the march passed. In the
+CI run of commit 3e61c98, with the periphery and the replica as schematics,
+the march at tt took 72,071 iterations, so drawing the two leaves changed the
+march's iterations by -0.5%; what it costs an iteration is in the budget
+table of the CI run of commit 6ff978f.
+
 ## 10 CI run of commit de7d1bb
 
 Figure 1 shows a read of word 0 at tt and -40 C, made by
@@ -234,3 +245,51 @@ from the CI run of commit de7d1bb, with the schematic array of the first cut.
 It has not been made again from the extracted array.
 
 ![Read waveforms at tt](read_tt.png)
+
+## 11 CI run of commit 6ff978f
+
+This run was the first with the column slices and the replica drawn: every
+whole-macro bench, the column, write and sense amplifier offset benches and
+the model's decks simulated the extracted slice and replica, with the wires
+between leaves in the top netlist. All four configurations ended SIGNOFF
+PASS, the slice, the assembled core and the replica passed DRC and LVS, and
+the five planted faults were caught: the output fault gave a model read
+access of 5.379 ns at ss_cold, the write driver fault left no write time in
+any of the 10 write runs, and the header fault left none at two of the ten
+power runs.
+
+Against the CI run of commit 3e61c98, with the periphery and replica as
+schematics, the read at ss_cold and -40 C took 3.89 ns against 3.82, the
+supply current at tt rose from 127.7 to 137.8 uA, the write time from 0.62
+to 0.648 ns, the model's error at ss_cold from 6.24% to 7.03% and its read
+access from 3.58 to 3.617 ns. VDDP's lowest level fell to 0.917 of VDD at
+ss_cold and -40 C (0.927 at ss_cold and 85 C before). The sense margin's
+worst fell from 336.2 to 280.8 mV at sf_hot and 85 C, with the sense
+amplifier's offset sigma from the extracted slice 6.55 to 10.78 mV over the
+corners (6.61 to 11.03 before). Leakage (0.646 uA) and wake-up (14.33 ns
+against 14.30) held. In the read deck RWLR trailed RWL0 by 21 ps (ff_hot) to
+76 ps (ss_cold, 85 C), and in the column bench the skew lay between -25.7 and
++11.3 ps over its samples. The slice's SAE to DOUT took 0.351 to 0.922 ns
+(ss_cold, 85 C) and the replica's RWLR to SAE 0.249 to 0.711 ns (ss_cold,
+-40 C). One column run (ss_cold, -40 C, sample 11) converged its operating
+point only through ngspice's transient fallback, which signoff notes; its
+figures (margin 404.6 mV, column_ok 1) lie among the others of its corner
+(344.1 to 511.2 mV).
+
+The run took 80 minutes on 8 cores and 594.2 CPU-minutes of user time, and
+the budget table gives 614.6 CPU-minutes. Every deck that it shares with the
+run of commit 3e61c98 took nearly the same iterations (the march 333,381
+against 342,007, the read 33,628 against 34,824) and about a sixth less CPU
+time an iteration (the march 48.3 ms against 57.4, the read 68.0 against
+82.0), so the machine ran faster than in that run. The march's runs started
+10.7 to 12.6 minutes in and took up to 57.4 minutes. The two new
+configurations took 3.7 (slice) and 1.2 (replica) CPU-minutes with their
+drawn checks.
+
+One cut was tried on the column bench before the run, outside CI on a commit
+that is not recorded: each offset-search run stopping 0.3 ns after its own
+SAE edge instead of 0.5 ns. It saved 2.7% of the bench's time and changed 40
+of 60 offsets by 1 to 3 mV, since the amplifier had not fully resolved by
+then in those runs, so it changes what the bench measures and was not taken.
+No cut that keeps every corner, temperature, sample and check was found for
+the march, which takes 44% of the run (ci_budget in signoff/pending).

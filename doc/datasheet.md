@@ -22,9 +22,12 @@ high (section 7).
 
 Every electrical figure in this datasheet is an ngspice simulation with the
 kit's models, unless it is given as a figure of the model, of Icarus or of
-the OpenROAD flow. The whole-macro testbenches simulate the bitcell array from
-its extracted netlist, with the periphery and the replica column as
-schematics with estimated wire loads. The cell, column and power testbenches
+the OpenROAD flow. The whole-macro testbenches simulate the bitcell array, the
+16 column slices and the replica column from their extracted netlists, with
+the control, decoder, clamps and power block as schematics and the wires
+between leaves as estimates in the top netlist. The column, write, sense
+amplifier offset and model testbenches simulate the extracted slice and
+replica where they hold their devices, and the cell and power testbenches
 simulate schematics. The model's figures come from model/sram16x16.sv with
 the parameters of its block simulations at the same corner. Every figure
 names its run: the commit, whether it ran in CI or outside it, and the
@@ -52,7 +55,7 @@ The macro has the ports below.
 
 ## 3 Timing
 
-The timing below comes from `signoff run` in the CI run of commit 3e61c98,
+The timing below comes from `signoff run` in the CI run of commit 6ff978f,
 except setup and hold, which were found outside CI by `make pin-timing` on
 commit 75ae702. Each holds at every corner of the configuration (tt, ss_cold,
 ff_hot, sf_hot and fs_cold) at -40 and 85 C, and the worst is given with its
@@ -61,13 +64,13 @@ loaded by a kit buf_1 and 10 fF of wire.
 
 | Parameter                                                | Value     | Worst at       | Source          | Run                                      |
 |----------------------------------------------------------|-----------|----------------|-----------------|------------------------------------------|
-| Minimum cycle                                            | 10 ns     | every corner   | extracted array | CI 3e61c98, read, pattern, march, wakeup |
-| Read access, CLK to last DOUT bit                        | 3.82 ns   | ss_cold, -40 C | extracted array | CI 3e61c98, read                         |
-| t_PDCLK, PD falling to the first CLK edge with EN high   | 10.5 ns   | every corner   | extracted array | CI 3e61c98, wakeup                       |
+| Minimum cycle                                            | 10 ns     | every corner   | extracted array, slices, replica | CI 6ff978f, read, pattern, march, wakeup |
+| Read access, CLK to last DOUT bit                        | 3.89 ns   | ss_cold, -40 C | extracted array, slices, replica | CI 6ff978f, read                         |
+| t_PDCLK, PD falling to the first CLK edge with EN high   | 10.5 ns   | every corner   | extracted array, slices, replica | CI 6ff978f, wakeup                       |
 | t_CLKPD, last access's CLK edge to PD rising             | 10 ns     | ss_cold, -40 C | extracted array | outside CI, make crossings (pd_write)    |
-| Wake-up, PD falling to the first correct read            | 14.30 ns  | ss_cold, -40 C | extracted array | CI 3e61c98, wakeup                       |
-| Ready after PD falls (internal)                          | 3.67 ns   | ss_cold, 85 C  | schematic       | CI 3e61c98, power                        |
-| Write time, WWL to the cell node at half VDDA (internal) | 0.62 ns   | ss_cold, -40 C | schematic       | CI 3e61c98, write                        |
+| Wake-up, PD falling to the first correct read            | 14.33 ns  | ss_cold, -40 C | extracted array, slices, replica | CI 6ff978f, wakeup                       |
+| Ready after PD falls (internal)                          | 3.67 ns   | ss_cold, 85 C  | schematic       | CI 6ff978f, power                        |
+| Write time, WWL to the cell node at half VDDA (internal) | 0.648 ns  | ss_cold, -40 C | extracted slice | CI 6ff978f, write                        |
 | Setup of EN, WE, ADDR and DIN to CLK                     | 0.005 ns  | ff_hot, 85 C   | schematic       | outside CI on 75ae702, make pin-timing   |
 | Hold of EN, WE, ADDR and DIN after CLK                   | 0.252 ns  | ss_cold, -40 C | schematic       | outside CI on 75ae702, make pin-timing   |
 
@@ -124,41 +127,43 @@ read was not simulated.
 
 The table below gives the worst figure of every row of the specification and
 of the project over its corners, temperatures and mismatch samples, from
-`signoff run` in the CI run of commit 3e61c98, in which both configurations
-ended SIGNOFF PASS. A mismatch row is held to its mean minus 3 sigma over 30
+`signoff run` in the CI run of commit 6ff978f, in which all four
+configurations ended SIGNOFF PASS. A mismatch row is held to its mean minus 3 sigma over 30
 samples with fixed seeds.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, CLK to last DOUT bit | at most 5 ns | 3.82 ns | ss_cold, -40 C | extracted array | CI 3e61c98, read |
-| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI 3e61c98, hold_snm |
-| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI 3e61c98, write_margin |
-| Wake-up, PD falling to first correct read | at most 20 ns | 14.30 ns | ss_cold, -40 C | extracted array | CI 3e61c98, wakeup |
-| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.646 uA | ff_hot | extracted array | CI 3e61c98, leakage |
-| Supply current, 50 MHz, reads and writes | at most 200 uA | 127.7 uA | tt | extracted array | CI 3e61c98, current |
-| March of 80 operations | passes | passes | every corner | extracted array | CI 3e61c98, march |
-| Pattern of four words, typical | 0 errors | 0 | tt | extracted array | CI 3e61c98, pattern |
-| Pattern of four words | 0 errors | 0 | every corner | extracted array | CI 3e61c98, pattern |
-| Sense margin, split at SAE minus own offset, neighbours falling | at least 0 mV | 336.2 mV | sf_hot, 85 C | schematic, 30 samples | CI 3e61c98, column |
-| Column reads and writes, every sample | 1 | 1 | every sample | schematic, 30 samples | CI 3e61c98, column |
-| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.62 ns | ss_cold, -40 C | schematic | CI 3e61c98, write |
-| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI 3e61c98, retention_snm |
-| Ready after PD falls | at most 6 ns | 3.67 ns | ss_cold, 85 C | schematic | CI 3e61c98, power |
-| VDDP lowest over a read cycle, share of VDD (project row) | at least 0.90 | 0.927 | ss_cold, 85 C | extracted array | CI 3e61c98, read |
-| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI 3e61c98, array_split |
-| Sense amplifier offset, one sigma (stretch) | reported | 11.03 mV | ff_hot (6.61 to 11.03 over the corners) | schematic, amplifier on VDDP, 30 samples | CI 3e61c98, sa_offset |
-| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array | CI 3e61c98, retention |
-| Model read access against the extracted array | within 15% | 6.24% | ss_cold | model and extracted array | CI 3e61c98, model |
-| Model read access | at most 5 ns | 3.58 ns | ss_cold | model | CI 3e61c98, model_read |
-| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI 3e61c98, bist_sim |
-| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI 3e61c98, bist_sim |
-| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI 3e61c98, bist_flow |
-| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI 3e61c98, bist_flow |
-| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI 3e61c98, bist_flow |
+| Read access, clock to last DOUT bit | at most 5 ns | 3.89 ns | ss_cold, -40 C | extracted array, slices, replica | CI 6ff978f, read |
+| Hold SNM, RWL on, mean - 3 sigma | at least 25% of VDD | 30.89% | ff_hot, 85 C | schematic, 30 samples | CI 6ff978f, hold_snm |
+| Write margin, mean - 3 sigma | at least 100 mV | 285.4 mV | sf_hot, -40 C | schematic, 30 samples | CI 6ff978f, write_margin |
+| Wake-up, PD falling to first correct read | at most 20 ns | 14.33 ns | ss_cold, -40 C | extracted array, slices, replica | CI 6ff978f, wakeup |
+| Power-down leakage, ff, 1.32 V, 85 C, mixed columns | at most 1 uA | 0.646 uA | ff_hot | extracted array, slices, replica | CI 6ff978f, leakage |
+| Supply current, 50 MHz, reads and writes | at most 200 uA | 137.8 uA | tt | extracted array, slices, replica | CI 6ff978f, current |
+| March of 80 operations | passes | passes | every corner | extracted array, slices, replica | CI 6ff978f, march |
+| Pattern of four words, typical | 0 errors | 0 | tt | extracted array, slices, replica | CI 6ff978f, pattern |
+| Pattern of four words | 0 errors | 0 | every corner | extracted array, slices, replica | CI 6ff978f, pattern |
+| Sense margin, split at SAE minus own offset, neighbours falling | at least 0 mV | 280.8 mV | sf_hot, 85 C | extracted slice and replica, 30 samples | CI 6ff978f, column |
+| Column reads and writes, every sample | 1 | 1 | every sample | extracted slice and replica, 30 samples | CI 6ff978f, column |
+| Write time, WWL to the cell node at half VDDA | at most 0.95 ns | 0.648 ns | ss_cold, -40 C | extracted slice, schematic cell | CI 6ff978f, write |
+| Retention SNM at 0.7 V, mean - 3 sigma | at least 175 mV | 252.5 mV | fs_cold, 85 C | schematic, 30 samples | CI 6ff978f, retention_snm |
+| Ready after PD falls | at most 6 ns | 3.67 ns | ss_cold, 85 C | schematic | CI 6ff978f, power |
+| VDDP lowest over a read cycle, share of VDD (project row) | at least 0.90 | 0.917 | ss_cold, -40 C | extracted array, slices, replica | CI 6ff978f, read |
+| Bitline split 0.8 ns after RWL (array) | at least 60 mV | 629.6 mV | ss_cold, 85 C | extracted array | CI 6ff978f, array_split |
+| SAE to DOUT of one slice (project row) | at most 1.2 ns | 0.922 ns | ss_cold, 85 C | extracted slice | CI 6ff978f, slice |
+| RWLR to SAE of the replica (project row) | at most 1.2 ns | 0.711 ns | ss_cold, -40 C | extracted replica | CI 6ff978f, replica |
+| Sense amplifier offset, one sigma (stretch) | reported | 10.78 mV | ff_hot (6.55 to 10.78 over the corners) | extracted slice, amplifier on VDDP, 30 samples | CI 6ff978f, sa_offset |
+| Retention with VDDA at 0.7 V (stretch) | 0 errors | 0 | ss_cold, ff_hot, both ends | extracted array, slices, replica | CI 6ff978f, retention |
+| Model read access against the extracted macro | within 15% | 7.03% | ss_cold | model and extracted array, slices, replica | CI 6ff978f, model |
+| Model read access | at most 5 ns | 3.62 ns | ss_cold | model | CI 6ff978f, model_read |
+| Self-test bench around the model | 0 failures | 0 | netlist and RTL | logic, Icarus | CI 6ff978f, bist_sim |
+| Self-test outputs unknown after reset | 0 | 0 | netlist and RTL | logic, Icarus | CI 6ff978f, bist_sim |
+| Self-test setup slack, 5% derate | at least 0 ns | 2.849 ns | slow Liberty | routed logic | CI 6ff978f, bist_flow |
+| Self-test hold slack, 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed logic | CI 6ff978f, bist_flow |
+| Self-test routing and DRC violations | 0 | 0 | | routed logic | CI 6ff978f, bist_flow |
 
-The array's own configuration (signoff/sram_array.toml) passed DRC and LVS in
-the same run, its bitline split row is met at every corner, and it ended
-SIGNOFF PASS.
+The configurations of the array, the column slice (with the assembled core)
+and the replica passed DRC and LVS in the same run, met their rows at every
+corner and ended SIGNOFF PASS.
 
 The model's read access is the sum of the clock-to-wordline delay, the
 bitline development that the replica times, the sense amplifier delay at the
@@ -168,11 +173,11 @@ of the same corner, from the model bench of the same run.
 
 | Corner          | Model    | Transistors | Error | Run                  |
 |-----------------|----------|-------------|-------|----------------------|
-| tt, 25 C        | 2.149 ns | 2.263 ns    | 5.04% | CI 3e61c98, model    |
-| ss_cold, -40 C  | 3.582 ns | 3.820 ns    | 6.24% | CI 3e61c98, model    |
-| ff_hot, 85 C    | 1.504 ns | 1.566 ns    | 3.96% | CI 3e61c98, model    |
-| sf_hot, 85 C    | 2.676 ns | 2.828 ns    | 5.37% | CI 3e61c98, model    |
-| fs_cold, -40 C  | 2.787 ns | 2.964 ns    | 5.98% | CI 3e61c98, model    |
+| tt, 25 C        | 2.194 ns | 2.317 ns    | 5.31% | CI 6ff978f, model    |
+| ss_cold, -40 C  | 3.617 ns | 3.891 ns    | 7.03% | CI 6ff978f, model    |
+| ff_hot, 85 C    | 1.540 ns | 1.602 ns    | 3.89% | CI 6ff978f, model    |
+| sf_hot, 85 C    | 2.735 ns | 2.900 ns    | 5.67% | CI 6ff978f, model    |
+| fs_cold, -40 C  | 2.864 ns | 3.038 ns    | 5.72% | CI 6ff978f, model    |
 
 Figures 1 and 2 show every mismatch sample of the hold SNM and write margin
 rows at each corner and temperature, with the limit of the row. They are made
@@ -190,11 +195,10 @@ recorded for it where there is one.
 
 | Key                    | Open                                                                                                                                                     | Best figure                                                                                                                                                   |
 |------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| march_iterations       | The march at one corner is held to 35,000 ngspice iterations and is not met | best 60,790 at ss_cold (CI 2cda56f, march), 64,526 at sf_hot to 74,580 at ff_hot (CI 3e61c98, march) |
-| model_offset_threshold | The model reads X below the smallest split that its sense deck resolved in both polarities, not below the sense amplifier's 3-sigma offset at the corner | smallest resolved split 4.7 to 14.4 mV over the corners (CI 3e61c98, model) against a 3-sigma offset of 34.1 mV at ff_hot (CI 3e61c98, sa_offset) |
-| sram_column            | The column slice (precharge, write driver, sense amplifier and output latch) is not drawn, and its configuration, layout script and row are not written  |                                                                                                                                                               |
-| sram_replica           | The replica column is not drawn, and its configuration, layout and row are not written                                                                   |                                                                                                                                                               |
+| march_iterations       | The march at one corner is held to 35,000 ngspice iterations and is not met | best 60,790 at ss_cold (CI 2cda56f, march), 63,293 at sf_hot to 71,711 at tt (CI 6ff978f, march) |
+| model_offset_threshold | The model reads X below the smallest split that its sense deck resolved in both polarities, not below the sense amplifier's 3-sigma offset at the corner | smallest resolved split 7.6 to 17.8 mV over the corners (CI 6ff978f, model) against a 3-sigma offset of 38.6 mV at ff_hot (CI 6ff978f, sa_offset) |
 | column_bench_supply    | The column bench runs its column from an ideal VDDP source and forces the offset search's split through plain resistors, so the sense margin row is not taken behind the header | |
+| ci_budget              | CI is held to 420 CPU-minutes of user time and 60 minutes on 8 cores | 594.2 CPU-minutes and 80 minutes (CI 6ff978f, .ci/run) |
 
 ## 5 Power and leakage
 
@@ -204,8 +208,8 @@ from the start and adds the VDD and VDDA currents, averaged from 50 to 99 ns.
 
 | Figure                                               | Value            | Where                | Source          | Run                                   |
 |------------------------------------------------------|------------------|----------------------|-----------------|---------------------------------------|
-| Supply current, 50 MHz, reads and writes alternating | 127.7 uA         | tt                   | extracted array | CI 3e61c98, current                   |
-| Power-down leakage, mixed columns                    | 0.646 uA         | ff_hot, 1.32 V, 85 C | extracted array | CI 3e61c98, leakage                   |
+| Supply current, 50 MHz, reads and writes alternating | 137.8 uA         | tt                   | extracted array, slices, replica | CI 6ff978f, current                   |
+| Power-down leakage, mixed columns                    | 0.646 uA         | ff_hot, 1.32 V, 85 C | extracted array, slices, replica | CI 6ff978f, leakage                   |
 | Power-down leakage, all zeros or all ones            | 0.528 uA         | ff_hot, 1.32 V, 85 C | extracted array | outside CI on a23ee9b, make crossings |
 | Power-down leakage, four ones in every column        | 0.552 uA         | ff_hot, 1.32 V, 85 C | extracted array | outside CI on a23ee9b, make crossings |
 | VDDP in power-down                                   | 0.18 mV          | ff_hot, 1.32 V, 85 C | extracted array | outside CI on 464cfda, make sweeps    |
@@ -213,8 +217,8 @@ from the start and adds the VDD and VDDA currents, averaged from 50 to 99 ns.
 
 The model takes its own leakage, idle current and charge per read, write and
 clock edge from the model bench at each corner, and its average current with
-reads and writes alternating at 50 MHz is 126.0 uA at tt (doc/model.md,
-section 3).
+reads and writes alternating at 50 MHz is 136.8 uA at tt, against the supply
+current row's 137.8 uA (CI run of commit 6ff978f, doc/model.md, section 3).
 
 With 2 us of power-down instead of 100 ns the leakage changed by 0.012%
 (outside CI, `make crossings` on commit a23ee9b, doc/crossings.md).
@@ -234,7 +238,9 @@ last 30 C. The point at 85 C agreed with the CI figure of its own circuit
 (0.560 uA, 190.3 nA from VDD and 369.4 nA from VDDA). The 30 um header of
 commit af78c78 raised the VDD share, and the CI run of commit 3e61c98 gives
 0.646 uA at 85 C, 276.6 nA from VDD and 369.4 nA from VDDA, with the
-bitlines settled at 55.3 mV. The sweep has not been run again.
+bitlines settled at 55.3 mV; the CI run of commit 6ff978f, with the slices and
+the replica extracted, gives 276.4 nA from VDD and 369.4 nA from VDDA. The sweep has
+not been run again.
 
 ![Power-down leakage over temperature](leakage_temp.png)
 
@@ -319,7 +325,7 @@ abutment. Bitlines run on Metal2 and wordlines on Metal3. Every second row is
 mirrored, so neighbouring rows share their supply rails and N-well, and five
 strap columns carry the substrate and well ties. The row slices, the power
 block and the top assembly are not drawn yet. The dimensions are given below;
-the areas are those of signoff's LVS at the commit that adds the slice, and
+the areas are those of signoff's LVS in the CI run of commit 6ff978f, and
 the array's capacitances come from the extraction of commit 51f5435, whose run
 is not recorded.
 

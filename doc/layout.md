@@ -61,7 +61,8 @@ by the kit's DRC deck and by LVS on sram_core in signoff/sram_column.toml.
 The table below gives the dimensions of the drawn cells and the capacitances
 of their extraction. The areas are the figures of `signoff run` on
 signoff/sram_array.toml, signoff/sram_column.toml and
-signoff/sram_replica.toml at the commit that adds the slice and the core. The
+signoff/sram_replica.toml in the CI run of commit 6ff978f, and so are the
+slice's, the replica's and the core's wiring capacitance (signoff's pex). The
 bitline and wordline figures come from an extraction of the array at commit
 51f5435, whose run is not recorded. The replica bitline's figure is the sum
 of its capacitors in the extracted netlist of a `signoff sim` run of the
@@ -78,13 +79,16 @@ replica bench.
 | Bitline capacitance, extracted | 12.8 fF inside, 14.7 fF beside a strap |
 | Wordline capacitance, extracted | 17.7 to 23.3 fF |
 | Replica bitline capacitance, extracted | 10.5 fF, against the 15 fF estimate it replaced |
-| Slice wiring capacitance, extracted | 39.2 fF in all |
+| Slice wiring capacitance, extracted | 39.0 fF in all |
+| Replica wiring capacitance, extracted | 56.2 fF in all |
+| Core wiring capacitance, extracted | 1,974.6 fF in all |
 
 The replica bitline is lighter than an array bitline because the leaf is
 extracted alone, without the array's strap column beside it, and its load
 cells have no storage nodes next to the bitline. With it, the replica fires
 SAE 0.12 ns earlier at ss_cold (0.71 ns from RWLR against 0.83 ns with the
-estimate, replica bench outside CI). The replica is re-timed on its extracted
+estimate, replica bench outside CI; the replica_timing row gave 0.711 ns at
+ss_cold and -40 C in the CI run of commit 6ff978f). The replica is re-timed on its extracted
 netlist in the next step.
 
 `make kit-rules` measures two of the kit's rules on the array's GDS with the

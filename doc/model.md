@@ -86,7 +86,7 @@ The defaults of the model's read path are the bench's figures at tt and
 25 C on the circuit of commit f41d3ce. The run that gave them is not
 recorded beyond that. The defaults of its supply figures are MODEL_SUPPLY_DEFAULTS_RUN.
 
-## 3 Figures of the CI run of commit a179d4d
+## 3 Figures of the CI runs of commits a179d4d and 6ff978f
 
 The figures of the model bench in the CI run of commit a179d4d are given
 below, each at the corner's own temperature. In that run the bench stopped at
@@ -108,18 +108,21 @@ the read row at the same corner and temperature.
 | sf_hot, 85 C | 2.931 ns | 3.111 ns | 5.79% | outside CI, fb84be8 |
 | fs_cold, -40 C | 3.117 ns | 3.271 ns | 4.72% | CI a179d4d |
 
-In the CI run of commit 3e61c98, with the 30 um header and the VDDP
-capacitor, the same benches gave the figures below. The model's current at
-50 MHz at tt was 127.7 uA against the supply current row's 127.67 uA, and its
-leakage at ff_hot 0.6459 uA against the row's 0.6460 uA.
+In the CI run of commit 6ff978f, with the 30 um header, the VDDP capacitor
+and the column slices and replica extracted, the same benches gave the
+figures below. The model's current at 50 MHz at tt was 136.8 uA against the
+supply current row's 137.75 uA, and its leakage at ff_hot 0.6458 uA against
+the row's 0.6459 uA. The CI run of commit 3e61c98, with the periphery and
+the replica as schematics, gave 2.149 ns (tt) to 3.582 ns (ss_cold) against
+2.263 to 3.820 ns on transistors, with errors of 3.96% to 6.24%.
 
 | Corner | Model read access | Transistor read access | Error | Run |
 |---|---|---|---|---|
-| tt, 25 C | 2.149 ns | 2.263 ns | 5.04% | CI 3e61c98 |
-| ss_cold, -40 C | 3.582 ns | 3.820 ns | 6.24% | CI 3e61c98 |
-| ff_hot, 85 C | 1.504 ns | 1.566 ns | 3.96% | CI 3e61c98 |
-| sf_hot, 85 C | 2.676 ns | 2.828 ns | 5.37% | CI 3e61c98 |
-| fs_cold, -40 C | 2.787 ns | 2.964 ns | 5.98% | CI 3e61c98 |
+| tt, 25 C | 2.194 ns | 2.317 ns | 5.31% | CI 6ff978f |
+| ss_cold, -40 C | 3.617 ns | 3.891 ns | 7.03% | CI 6ff978f |
+| ff_hot, 85 C | 1.540 ns | 1.602 ns | 3.89% | CI 6ff978f |
+| sf_hot, 85 C | 2.735 ns | 2.900 ns | 5.67% | CI 6ff978f |
+| fs_cold, -40 C | 2.864 ns | 3.038 ns | 5.72% | CI 6ff978f |
 
 The model reads short at every corner. Part of it is the header: the row
 deck carries only the control, decoder and replica on VDDP, and the sense
@@ -133,24 +136,25 @@ transistors at tt.
 
 | Corner | Leakage (uA) | Idle (uA) | Idle 3 ns earlier (uA) | Q_read (pC) | Q_write (pC) | Q_clock (pC) | Model at 50 MHz (uA) | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt, 25 C | 0.0104 | 0.152 | 0.224 | 3.104 | 1.929 | 0.536 | 126.0 | CI a179d4d |
-| ss_cold, -40 C | 0.0005148 | 0.075 | 0.63 | 2.697 | 1.688 | 0.473 | 109.7 | CI a179d4d |
-| ff_hot, 85 C | 0.5604 | 2.52 | 2.55 | 3.570 | 2.226 | 0.630 | 147.4 | CI a179d4d |
-| sf_hot, 85 C | 0.09261 | 0.629 | 0.783 | 2.773 | 1.742 | 0.484 | 113.5 | outside CI, fb84be8 |
-| fs_cold, -40 C | 0.003126 | 0.0982 | 0.336 | 2.718 | 1.717 | 0.477 | 111.0 | CI a179d4d |
+| tt, 25 C | 0.0113 | 0.270 | 0.295 | 3.417 | 2.046 | 0.542 | 136.8 | CI 6ff978f |
+| ss_cold, -40 C | 0.000519 | 0.167 | 0.285 | 2.974 | 1.796 | 0.478 | 119.4 | CI 6ff978f |
+| ff_hot, 85 C | 0.6458 | 2.66 | 2.70 | 3.967 | 2.369 | 0.636 | 161.1 | CI 6ff978f |
+| sf_hot, 85 C | 0.1205 | 0.780 | 0.821 | 3.077 | 1.856 | 0.491 | 124.1 | CI 6ff978f |
+| fs_cold, -40 C | 0.00315 | 0.184 | 0.225 | 3.017 | 1.815 | 0.485 | 121.0 | CI 6ff978f |
 
-The model's average current at tt, 126.0 uA, lies within 0.3% of the
-supply current row's 125.67 uA on transistors in the same run. The power-down
-leakage at ff_hot, 0.560 uA, equals the leakage row's figure to 0.1%, taken 1
-to 5.5 ns after the operating point in power-down instead of 50 to 99 ns. The
+The model's average current at tt, 136.8 uA, lies within 0.7% of the
+supply current row's 137.75 uA on transistors in the same run (in the CI run
+of commit a179d4d, 126.0 uA against 125.67 uA). The power-down leakage at
+ff_hot, 0.6458 uA, equals the leakage row's figure to 0.1%, taken 1 to 5.5 ns
+after the operating point in power-down instead of 50 to 99 ns. The
 idle current is still settling 6 to 9 ns after the clock stops at every
 corner but ff_hot (the column "3 ns earlier" shows by how much), so it is an
 upper bound there, and it is small beside the charge of one access at any
 clock rate. A read costs more than a write because every DOUT bit and the
-full swing of one bitline in each column are charged. In the CI run the
-supply deck took 3.17 (tt), 3.15 (ss_cold), 2.64 (ff_hot) and 2.68 (fs_cold)
-CPU-minutes, and its sf_hot run is not timed there. With sf_hot taken at the
-mean of the others, the five corners add about 14.5 CPU-minutes.
+full swing of one bitline in each column are charged. In the CI run of
+commit 6ff978f the supply deck took 2.15 (tt), 2.11 (ss_cold), 2.00 (ff_hot),
+2.27 (sf_hot) and 2.24 (fs_cold) CPU-minutes, 10.8 in all, from the writing
+of its deck to the last write of its log.
 
 ## 4 Figures of the CI run of commit cf4e437
 
