@@ -6,6 +6,7 @@
 import argparse
 import concurrent.futures
 import hashlib
+import importlib.util
 import math
 import os
 import re
@@ -227,11 +228,23 @@ xcontrol clk en_core we_core addr_core0 addr_core1 addr_core2 addr_core3
 + a0 a1 a2 a3 {registers} rdp wrp pchoff vddp 0 sram_control
 
 * wires between leaves, as in the top netlist
-xwpchb pchb 0 cparasitic c=15f
-xwwrp wrp 0 cparasitic c=15f
-xwclamp clamp 0 cparasitic c=10f
-xwiso iso 0 cparasitic c=10f
+{wires}
 """
+
+# the wires of the top netlist (spice/generate.py) that this deck's blocks drive
+WIRED = ("pchb", "wrp", "clamp", "iso")
+
+
+def leaf_wires():
+    """Loads of WIRED, taken from the top netlist's generator so that the two cannot drift."""
+    spec = importlib.util.spec_from_file_location("top_netlist", ROOT / "spice" / "generate.py")
+    top = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(top)
+    found = {node: f"{name} {node} 0 cparasitic c={value}" for name, node, value, _ in top.WIRES if node in WIRED}
+    missing = [node for node in WIRED if node not in found]
+    if missing:
+        raise PinTimingError(f"the top netlist has no wire load on {', '.join(missing)}")
+    return "\n".join(found[node] for node in WIRED)
 
 
 def test_edge(index):
@@ -298,7 +311,8 @@ def deck(title, header, tests, targets, calibration, references, vdd, kit):
     lines += ["", BLOCKS.format(pins_din=" ".join(f"din{bit}" for bit in range(16)),
                                 dout=" ".join("0" for _ in range(16)),
                                 core_din=" ".join(f"din_core{bit}" for bit in range(16)),
-                                registers=" ".join(f"d{bit}" for bit in range(16)))]
+                                registers=" ".join(f"d{bit}" for bit in range(16)),
+                                wires=leaf_wires())]
 
     measures = [f"meas tran vddp_ready find v(vddp) at={ready}n",
                 f"meas tran rstb_ready find v(rstb) at={ready}n",

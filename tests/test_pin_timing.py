@@ -132,3 +132,15 @@ def test_criterion_follows_the_register(pin, check, edge, switches):
 def test_sequence_alternates_the_data_level():
     levels = [pin_timing.Test("WE", check, edge).old for check, edge in pin_timing.SEQUENCE]
     assert levels == [0, 1, 0, 1]
+
+
+# ------------------------------------------------------------------------------
+# Wires between leaves
+# ------------------------------------------------------------------------------
+
+def test_wires_follow_the_top_netlist():
+    top = (ROOT / "spice" / "sram16x16.sp").read_text().splitlines()
+    for line in pin_timing.leaf_wires().splitlines():
+        name, node, _, _, value = line.split()
+        drawn = next(text for text in top if text.split()[:1] == [name])
+        assert drawn.split()[1].lower() == node and value in drawn.split()
